@@ -4,14 +4,17 @@ SIGNOFF ?= signoff
 CONFIG = signoff/maize.toml
 CHIP_RUN = build/chip_tt
 
-.PHONY: chip test pytest signoff clean oppoints
+.PHONY: chip test pytest signoff clean oppoints crossed
 
 # chip bench at tt, 500 Mchip/s, 128 chips, then a plot of PNP-PNN and RFP-RFN
+# signoff sim judges every chip row on the run it is given, so rows of other conditions (power_125,
+# say) print as missed here and its status is non-zero on a healthy run. The plot is drawn whatever
+# it returns; the row lines it prints are the verdict, and `make test` is the sign-off.
 chip:
-	$(SIGNOFF) sim $(CONFIG) chip --corner tt --at chip_rate=500 --at chips=128 --at vdd=1.8 \
+	-$(SIGNOFF) sim $(CONFIG) chip --corner tt --at chip_rate=500 --at chips=128 --at vdd=1.8 \
 		--samples 0 -j 1 --out $(CHIP_RUN)
 	$(PYTHON) -m maize.plot $$(ls $(CHIP_RUN)/spec/chip/*/chip.dat | head -n 1) build/chip_tt.png \
-		--title "MAIZE chip bench, tt, 500 Mchip/s (schematic)"
+		--title "MAIZE chip bench, tt, 500 Mchip/s"
 
 test: pytest signoff
 
@@ -36,3 +39,12 @@ oppoints:
 	-$(SIGNOFF) sim $(CONFIG) chip --corner ff_cold --at chip_rate=500 --at chips=16 --at vdd=1.98 --samples 0 -j 1 --out build/op_ff_cold_500
 	-$(SIGNOFF) sim $(CONFIG) chip --corner ff_cold --at chip_rate=125 --at chips=16 --at vdd=1.98 --samples 0 -j 1 --out build/op_ff_cold_125
 	$(PYTHON) -m maize.optable doc/operating_points.md $(OP_RUNS)
+
+# crossed corners, one short bench a block, outside CI; the results go into doc/corners.md
+CROSSED = sweeps/crossed.toml
+CROSSED_CORNERS = ff_hot_low,ss_lowrc_cold,ff_highrc_cold,sf_low,fs_low
+crossed:
+	-$(SIGNOFF) sim $(CROSSED) loop startup --corner $(CROSSED_CORNERS) --at chip_rate=125,500 -j 4 --out build/crossed/bias
+	-$(SIGNOFF) sim $(CROSSED) skew reset race --corner $(CROSSED_CORNERS) --at chip_rate=125,500 -j 4 --out build/crossed/register
+	-$(SIGNOFF) sim $(CROSSED) phase --corner $(CROSSED_CORNERS) --at chip_rate=500 -j 4 --out build/crossed/modulator
+	-$(SIGNOFF) sim $(CROSSED) chip --corner $(CROSSED_CORNERS) --at chip_rate=500 --at chips=64 -j 4 --out build/crossed/chip

@@ -70,21 +70,25 @@ xload10 vdd 0 ck ckb vbn rsw rswb bench_toggle
 + v(xload9.mp)={vdd} v(xload9.mn)={0.8*vdd} v(xload9.qp)={vdd} v(xload9.qn)={0.8*vdd}
 + v(xload10.mp)={vdd} v(xload10.mn)={0.8*vdd} v(xload10.qp)={vdd} v(xload10.qn)={0.8*vdd}
 
-* estimated wire loads of the register
-cwire_ck ck 0 60f
-cwire_ckb ckb 0 60f
-cwire_mp mp 0 8f
-cwire_mn mn 0 8f
-cwire_sqp sqp 0 8f
-cwire_sqn sqn 0 8f
-cwire_np np 0 8f
-cwire_nn nn 0 8f
+* estimated wire loads of the register, from the floorplan: the spine inside the LFSR and the
+* runs outside it on the clock, neighbouring latches on the data
+cwire_ck ck 0 210f
+cwire_ckb ckb 0 210f
+cwire_mp mp 0 6f
+cwire_mn mn 0 6f
+cwire_sqp sqp 0 12f
+cwire_sqn sqn 0 12f
+cwire_np np 0 6f
+cwire_nn nn 0 6f
 
 .save v(ck) v(ckb) v(xm.sk) v(xm.tail) v(xs.sk) v(xs.tail) v(sqp) v(sqn)
+.option klu
+.csparam tstop={tstop}
 .tran {tstep} {tstop} {tsettle} {tstep}
 
 .control
 run
+print tstop > skew.stop
 
 * clock, read-side drops across R_skew and the slave output
 let ck = v(ck)

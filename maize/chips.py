@@ -8,14 +8,18 @@ from pathlib import Path
 import numpy as np
 
 from maize import reference
-from maize.measure import (MeasurementError, falling_crossings, referred_phasor, rising_crossings,
+from maize.measure import (MeasurementError, bench_clock, falling_crossings, referred_phasor,
                            whole_periods, window)
 from maize.wavefile import WaveFileError, read
 
-COLUMNS = ["rst", "ck", "ckb", "pnp", "pnn", "rfp", "rfn", "lop", "lon", "idd", "vdd"]
+COLUMNS = ["bclk", "rst", "ck", "ckb", "pnp", "pnn", "rfp", "rfn", "lop", "lon", "idd", "vdd"]
 SAMPLE_DELAY = 0.75
 RF_WINDOW = (0.25, 1.0)
-PERIOD_TOLERANCE = 0.05
+
+# A chip under 50 mV at the RF output is an error whatever its sign. The weakest chip of the
+# schematic runs is about 166 mV, while carrier feedthrough alone stays far below 50 mV.
+RF_FLOOR = 0.05
+
 RATE_VARIABLE = "SIGNOFF_CHIP_RATE"
 CHIPS_VARIABLE = "SIGNOFF_CHIPS"
 
@@ -31,20 +35,19 @@ def release_time(time, rst, vdd):
     return falls[0]
 
 
-def chip_edges(time, ck, ckb, release, chips, period):
-    """Launch times (s) of chips 0..chips-1: rising CK-CKB crossings from LATENCY_EDGES on."""
-    edges = rising_crossings(time, ck - ckb)
-    edges = edges[edges > release]
-    needed = reference.LATENCY_EDGES + chips
+def chip_edges(time, columns, release, chips, period):
+    """Launch times (s) of chips 0..chips-1 on the bench clock.
+
+    The first internal CK edge after the release is mapped to the bench edge that caused it, and
+    chip n is launched LATENCY_EDGES + n bench edges later, behind it by the clock's fixed delay.
+    """
+    edges, internal, delay = bench_clock(time, columns["bclk"], columns["ck"], columns["ckb"], period)
+    first = np.searchsorted(internal, release, side="right")
+    needed = first + reference.LATENCY_EDGES + chips
     if edges.size < needed:
-        raise MeasurementError(f"{edges.size} clock edges after the release, "
-                               f"{needed} needed for {chips} chips")
-    if edges.size > 1:
-        measured = np.median(np.diff(edges))
-        if abs(measured / period - 1) > PERIOD_TOLERANCE:
-            raise MeasurementError(f"clock period {measured * 1e9:.4g} ns does not match "
-                                   f"the chip period {period * 1e9:.4g} ns")
-    launches = edges[reference.LATENCY_EDGES:needed]
+        raise MeasurementError(f"{edges.size - first} clock edges after the release, "
+                               f"{needed - first} needed for {chips} chips")
+    launches = edges[needed - chips:needed] + delay
     if launches[-1] + period > time[-1]:
         raise MeasurementError(f"record ends {(launches[-1] + period - time[-1]) * 1e9:.4g} ns "
                                f"before the end of chip {chips - 1}")
@@ -87,6 +90,13 @@ def demodulated(phasors, phase):
     return (np.real(phasors * np.exp(-1j * phase)) > 0).astype(np.uint8)
 
 
+def rf_errors(phasors, phase, expected, floor=RF_FLOOR):
+    """Count of chips demodulated wrong or projected on the code +1 phase (rad) under the floor (V)."""
+    weak = np.abs(np.real(phasors * np.exp(-1j * phase))) < floor
+    wrong = demodulated(phasors, phase) != np.asarray(expected)
+    return int(np.count_nonzero(weak | wrong))
+
+
 def _windows(time, diff, samples):
     for start, stop in zip(samples[:-1], samples[1:]):
         yield window(time, diff, start, stop)[1]
@@ -104,14 +114,15 @@ def extra_crossings(time, diff, samples):
 
 
 def worst_excursion(time, diff, samples):
-    """Largest spike toward zero or reversal against a transition (V) between sampling points (s)."""
+    """Largest spike either way or reversal against a transition (V) between sampling points (s)."""
     worst = 0.0
     for values in _windows(time, diff, samples):
         first, last = values[0] > 0, values[-1] > 0
         if first == last:
-            side = 1 if first else -1
-            bound = min(side * values[0], side * values[-1])
-            excursion = bound - np.min(side * values)
+            held = values if first else -values
+            toward = min(held[0], held[-1]) - np.min(held)
+            away = np.max(held) - max(held[0], held[-1])
+            excursion = max(toward, away)
         else:
             rising = values if last else -values
             excursion = np.max(np.maximum.accumulate(rising) - rising)
@@ -147,7 +158,7 @@ def measure(time, columns, chip_rate, chips):
         raise MeasurementError(f"{chips} chips at {chip_rate} Mchip/s cannot be measured")
     period = 1 / (chip_rate * 1e6)
     release = release_time(time, columns["rst"], columns["vdd"])
-    launches = chip_edges(time, columns["ck"], columns["ckb"], release, chips, period)
+    launches = chip_edges(time, columns, release, chips, period)
     expected = reference.sequence(chips)
 
     diff = columns["pnp"] - columns["pnn"]
@@ -158,7 +169,7 @@ def measure(time, columns, chip_rate, chips):
 
     def rf_chip_errors():
         phasors = chip_phasors(time, rf, carrier, launches, period)
-        return errors(demodulated(phasors, code_plus_phase(phasors)), expected)
+        return rf_errors(phasors, code_plus_phase(phasors), expected)
 
     # Spikes are referred to the eye as sliced, so that a wrong code still gets a spike figure
     def spike():

@@ -4,6 +4,7 @@ import numpy as np
 
 CARRIER_HZ = 2.45e9
 POINTS_PER_CARRIER_PERIOD = 64
+CLOCK_TOLERANCE = 0.05
 
 
 class MeasurementError(ValueError):
@@ -28,6 +29,66 @@ def _interpolated_zero(time, value, index):
     start, stop = time[index], time[index + 1]
     low, high = value[index], value[index + 1]
     return start - low * (stop - start) / (high - low)
+
+
+def bench_clock(time, bench, ck, ckb, period, tolerance=CLOCK_TOLERANCE):
+    """Rising bench clock edges (s), the internal CK-CKB edges (s) after them, and the delay (s) between.
+
+    Every internal rising edge after the first bench edge must follow its own bench edge, one to
+    one and within tolerance (of the period) of the same delay, so that a swallowed or extra edge
+    fails here rather than moving the chips along with it.
+    """
+    edges = rising_crossings(time, bench)
+    if edges.size < 2:
+        raise MeasurementError(f"{edges.size} bench clock edges, at least 2 needed")
+    intervals = np.diff(edges)
+    worst = intervals[np.argmax(np.abs(intervals - period))]
+    if abs(worst / period - 1) > tolerance:
+        raise MeasurementError(f"bench clock period {worst * 1e9:.4g} ns does not match "
+                               f"the chip period {period * 1e9:.4g} ns")
+
+    # The internal clock starts from its crossing, so edges before the first bench edge are left out
+    internal = rising_crossings(time, ck - ckb)
+    internal = internal[internal > edges[0]]
+    if internal.size == 0:
+        raise MeasurementError(f"no internal clock edge after the bench clock edge at "
+                               f"{edges[0] * 1e9:.4g} ns")
+
+    # pairs
+    owner = np.searchsorted(edges, internal, side="right") - 1
+    step = np.diff(np.concatenate(([-1], owner)))
+    if np.any(step != 1):
+        index = np.flatnonzero(step != 1)[0]
+        if step[index] == 0:
+            raise MeasurementError(f"two internal clock edges, at {internal[index - 1] * 1e9:.4g} ns "
+                                   f"and {internal[index] * 1e9:.4g} ns, after one bench clock edge")
+        missing = edges[owner[index] - step[index] + 1]
+        raise MeasurementError(f"no internal clock edge for the bench clock edge at "
+                               f"{missing * 1e9:.4g} ns")
+
+    # intervals and delays
+    intervals = np.diff(internal)
+    outside = np.flatnonzero(np.abs(intervals / period - 1) > tolerance)
+    if outside.size:
+        index = outside[0]
+        raise MeasurementError(f"internal clock interval {intervals[index] * 1e9:.4g} ns from "
+                               f"{internal[index] * 1e9:.4g} ns is off the chip period "
+                               f"{period * 1e9:.4g} ns")
+    delays = internal - edges[owner]
+    delay = float(np.median(delays))
+    outside = np.flatnonzero(np.abs(delays - delay) > tolerance * period)
+    if outside.size:
+        index = outside[0]
+        raise MeasurementError(f"internal clock edge at {internal[index] * 1e9:.4g} ns is "
+                               f"{delays[index] * 1e12:.4g} ps behind its bench edge, against "
+                               f"{delay * 1e12:.4g} ps for the others")
+
+    # counts
+    due = np.count_nonzero(edges + delay + tolerance * period <= time[-1])
+    if internal.size < due:
+        raise MeasurementError(f"{internal.size} internal clock edges against {due} bench clock edges "
+                               f"in the record, the last at {internal[-1] * 1e9:.4g} ns")
+    return edges, internal, delay
 
 
 def _around(time, value, start, stop):

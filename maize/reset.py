@@ -8,26 +8,21 @@ from pathlib import Path
 import numpy as np
 
 from maize import reference
-from maize.measure import MeasurementError, rising_crossings
+from maize.measure import MeasurementError, bench_clock
 from maize.wavefile import WaveFileError, read
 
 STAGE_COLUMNS = [f"q{stage}" for stage in range(1, reference.STAGES + 1)]
-COLUMNS = ["ck", "ckb", "rsp", "rsn"] + STAGE_COLUMNS
+COLUMNS = ["bclk", "ck", "ckb", "rsp", "rsn"] + STAGE_COLUMNS
 SAMPLE_DELAY = 0.75
-PERIOD_TOLERANCE = 0.05
 RATE_VARIABLE = "SIGNOFF_CHIP_RATE"
 
 
-def clock_edges(time, ck, ckb, period):
-    """Rising CK-CKB crossings (s), checked against the chip period (s)."""
-    edges = rising_crossings(time, ck - ckb)
-    if edges.size < 2:
-        raise MeasurementError(f"{edges.size} clock edges, at least 2 needed")
-    measured = np.median(np.diff(edges))
-    if abs(measured / period - 1) > PERIOD_TOLERANCE:
-        raise MeasurementError(f"clock period {measured * 1e9:.4g} ns does not match "
-                               f"the chip period {period * 1e9:.4g} ns")
-    return edges
+def clock_edges(time, columns, period):
+    """Clock edges (s): the bench clock's, each with the internal clock's fixed delay added."""
+    edges, internal, delay = bench_clock(time, columns["bclk"], columns["ck"], columns["ckb"], period)
+    if internal.size < 2:
+        raise MeasurementError(f"{internal.size} clock edges, at least 2 needed")
+    return edges[:internal.size] + delay
 
 
 def reset_edges(time, rsp, rsn, edges):
@@ -60,7 +55,7 @@ def measure(time, columns, chip_rate):
     if chip_rate <= 0:
         raise MeasurementError(f"{chip_rate} Mchip/s cannot be measured")
     period = 1 / (chip_rate * 1e6)
-    edges = clock_edges(time, columns["ck"], columns["ckb"], period)
+    edges = clock_edges(time, columns, period)
     high = reset_edges(time, columns["rsp"], columns["rsn"], edges)
     state = state_after(time, columns, high[-1], period)
     errors = sum(bit != expected for bit, expected in zip(state, reference.START_STATE))

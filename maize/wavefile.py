@@ -1,4 +1,4 @@
-"""Strict reader for ngspice wrdata files (wr_singlescale, wr_vecnames)."""
+"""Strict reader for ngspice wrdata files (wr_singlescale, wr_vecnames) and their planned stop times."""
 
 import re
 import warnings
@@ -9,6 +9,10 @@ import numpy as np
 _NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 _NUMBER_ONLY = re.compile(_NUMBER)
 _FOREIGN = re.compile(r"[^0-9eE+\-. \t\r\n]")
+_STOP_LINE = re.compile(rf"\s*tstop\s*=\s*({_NUMBER})\s*")
+
+# ngspice prints both the stop time and the record's times to 11 digits
+STOP_TOLERANCE = 1e-6
 
 
 class WaveFileError(ValueError):
@@ -47,12 +51,9 @@ def _numbers(body, count):
     return data if data.size == count else None
 
 
-def read(path, names):
-    """Time and the named columns of a wrdata file, as (time, {name: array})."""
-    path = Path(path)
-    names = list(names)
+def _text(path):
     try:
-        text = path.read_text(encoding="ascii")
+        return path.read_text(encoding="ascii")
     except FileNotFoundError:
         raise WaveFileError(path, None, "file not found") from None
     except OSError as error:
@@ -60,6 +61,34 @@ def read(path, names):
     except UnicodeDecodeError as error:
         line = path.read_bytes()[: error.start].count(b"\n") + 1
         raise WaveFileError(path, line, "bytes that are not ASCII text") from None
+
+
+def planned_stop(path):
+    """Stop time (s) that a deck printed into its NAME.stop file as 'tstop = <seconds>'."""
+    path = Path(path)
+    text = _text(path)
+    lines = [line for line in text.split("\n") if line.strip()]
+    found = _STOP_LINE.fullmatch(lines[0]) if len(lines) == 1 else None
+    if found is None:
+        raise WaveFileError(path, None, f"one line 'tstop = <seconds>' expected, found {text[:80]!r}")
+    if not text.endswith("\n"):
+        raise WaveFileError(path, 1, "no newline at the end, so the number may be cut short")
+    stop = float(found.group(1))
+    if not np.isfinite(stop) or stop <= 0:
+        raise WaveFileError(path, 1, f"stop time {found.group(1)} is not a positive time")
+    return stop
+
+
+def read(path, names, stop_path=None):
+    """Time and the named columns of a wrdata file, as (time, {name: array}).
+
+    The record must end at the stop time that its deck planned, read from stop_path (by default
+    the record's own name with .stop in place of .dat).
+    """
+    path = Path(path)
+    stop_path = path.with_suffix(".stop") if stop_path is None else Path(stop_path)
+    names = list(names)
+    text = _text(path)
 
     # split at newlines alone, since splitlines() also breaks at form feeds and would miscount
     lines = text.split("\n")
@@ -105,5 +134,15 @@ def read(path, names):
     if step.size:
         row = step[0] + 1
         raise WaveFileError(path, row + 2, f"time {time[row]:.9e} does not increase")
+
+    # A row cut inside its last number can still read as a number (7.0 for 0.7), so only the
+    # newline that ngspice ends every row with shows that the row is whole.
+    if not text.endswith("\n"):
+        raise WaveFileError(path, text.count("\n") + 1,
+                            "no newline at the end of the row, so the record may be cut inside it")
+    stop = planned_stop(stop_path)
+    if abs(time[-1] - stop) > STOP_TOLERANCE * stop:
+        raise WaveFileError(path, len(lines), f"the record ends at {time[-1] * 1e9:.9g} ns, "
+                            f"but its deck planned {stop * 1e9:.9g} ns ({stop_path})")
 
     return time, {name: data[:, header.index(name)] for name in names}

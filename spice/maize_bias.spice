@@ -17,9 +17,13 @@ XCREF vbi VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XMODSINK mod_pgate vbi VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMODPDIODE mod_pgate mod_pgate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
 
-* VBM, one tail finger at 50 uA, 1:88 to the modulator tail
-XVBMSOURCE VBM mod_pgate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
-XVBMDIODE VBM VBM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* VBM, four tail fingers at 50 uA each, 1:20 to the modulator's 80 fingers (4.0 mA)
+* Four separate fingers average their mismatch, so the tail current spreads about 2.5% a sample.
+XVBMSOURCE VBM mod_pgate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16
+XVBMDIODE1 VBM VBM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XVBMDIODE2 VBM VBM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XVBMDIODE3 VBM VBM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XVBMDIODE4 VBM VBM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * VBL, a lower-pair copy at its 20 uA/um standing on 0.25 V
 * The resistor drop sets the modulator tail's Vds.

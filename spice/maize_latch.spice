@@ -12,15 +12,22 @@ XMCKB sh CKB tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=2
 
 * skew resistor in the read-side clock source
 * R_s = 0.55 kohm, I*R_s/2 near 70 mV at clock balance; 3R_s shorted at 500 Mchip/s, so the drop holds at 125
-XRS1 sk sm VSS sky130_fd_pr__res_high_po w=2.85 l=3.6
-XRS3 sm tail VSS sky130_fd_pr__res_high_po w=2.85 l=13.32
+XRS1 sk sm VSS sky130_fd_pr__res_high_po_2p85 l=3.6
+XRS3 sm tail VSS sky130_fd_pr__res_high_po_2p85 l=13.32
 * Ron about 55 ohm at Vgs 1.4 V, small against 1.7 kohm
 XMSW sm RSW tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* gate resistors, data-path delay
+* About 12 kohm against the read gate delays D, so the latch before has closed when D crosses: the
+* least race margin at 500 Mchip/s is 63 ps at ff_cold and 81 ps at ss_cold, against 44 and 55 ps
+* with 6 kohm. The clock edges stay as they are, and the 0.5 ns of setup slack pays for it.
+XRGP DP dpg VSS sky130_fd_pr__res_high_po_0p35 l=11.1
+XRGN DN dng VSS sky130_fd_pr__res_high_po_0p35 l=11.1
+
 * read pair
 * W*L=0.75 um2, 7 mV sigma; Vov near 0.1 V at 0.25 mA keeps the source at 0.82 V at ss_cold
-XMR1 QN DP sr VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMR2 QP DN sr VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMR1 QN dpg sr VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMR2 QP dng sr VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * hold pair
 XMH1 QN QP sh VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -28,10 +35,10 @@ XMH2 QP QN sh VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.5
 
 * loads
 * R0 = 1.28 kohm, so 0.25 mA gives 0.32 V at 500 Mchip/s; RSWB high at 125 adds 3R0
-XRP3 VDD pm VSS sky130_fd_pr__res_high_po w=1.41 l=15.45
-XRP1 pm QP VSS sky130_fd_pr__res_high_po w=1.41 l=4.35
-XRN3 VDD nm VSS sky130_fd_pr__res_high_po w=1.41 l=15.45
-XRN1 nm QN VSS sky130_fd_pr__res_high_po w=1.41 l=4.35
+XRP3 VDD pm VSS sky130_fd_pr__res_high_po_1p41 l=15.45
+XRP1 pm QP VSS sky130_fd_pr__res_high_po_1p41 l=4.35
+XRN3 VDD nm VSS sky130_fd_pr__res_high_po_1p41 l=15.45
+XRN1 nm QN VSS sky130_fd_pr__res_high_po_1p41 l=4.35
 * Ron near 150 ohm at ss_cold, a tenth of R0, so the rate ratio stays near 4
 XMLP pm RSWB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMLN nm RSWB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58

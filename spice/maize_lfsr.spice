@@ -32,30 +32,4 @@ XS9 VDD VSS m9p m9n CK CKB q9p q9n VBN RSW RSWB maize_latch
 XM10 VDD VSS q9p q9n CKB CK m10p m10n VBN RSW RSWB maize_latch
 XS10 VDD VSS m10p m10n CK CKB QP QN VBN RSW RSWB maize_latch
 
-* estimated wire loads, until the layout replaces them
-* a row of twenty latches at about 15 um pitch: 0.2 fF/um of metal, spine fed from the middle
-CWCK CK VSS 60f
-CWCKB CKB VSS 60f
-CWQ3P q3p VSS 40f
-CWQ3N q3n VSS 40f
-CWQP QP VSS 40f
-CWQN QN VSS 40f
-CWD1P d1p VSS 10f
-CWD1N d1n VSS 10f
-CWQ1P q1p VSS 8f
-CWQ1N q1n VSS 8f
-CWQ2P q2p VSS 8f
-CWQ2N q2n VSS 8f
-CWQ4P q4p VSS 8f
-CWQ4N q4n VSS 8f
-CWQ5P q5p VSS 8f
-CWQ5N q5n VSS 8f
-CWQ6P q6p VSS 8f
-CWQ6N q6n VSS 8f
-CWQ7P q7p VSS 8f
-CWQ7N q7n VSS 8f
-CWQ8P q8p VSS 8f
-CWQ8N q8n VSS 8f
-CWQ9P q9p VSS 8f
-CWQ9N q9n VSS 8f
 .ends maize_lfsr

@@ -35,8 +35,8 @@ XCN GN LON sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XRBP VBL GP VSS sky130_fd_pr__res_high_po w=0.69 l=4.5
 XRBN VBL GN VSS sky130_fd_pr__res_high_po w=0.69 l=4.5
 
-* tail, 88 fingers of the VBM diode for 4 mA
+* tail, 80 fingers of the VBM diode's finger for 4.0 mA
 * vdsat 0.13 V against 0.27 V of Vds at ss_cold
-XT TAIL VBM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=88
+XT TAIL VBM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=80
 
 .ends maize_mod

@@ -18,4 +18,11 @@ CWPNP PNP VSS 20f
 CWPNN PNN VSS 20f
 CWVBM VBM VSS 20f
 CWVBL VBL VSS 20f
+* clock runs outside the LFSR: clkin to the LFSR's feed point and to rstin, about 300 um of met2
+CWCK CK VSS 60f
+CWCKB CKB VSS 60f
+CWVCKH VCKH VSS 20f
+* modulator outputs to the pads, about 100 um of wide met3
+CWRFP RFP VSS 30f
+CWRFN RFN VSS 30f
 .ends maize_top

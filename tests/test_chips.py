@@ -83,18 +83,33 @@ def test_power_is_time_weighted(clean):
 # planted spikes and reversals
 
 @pytest.mark.parametrize("share", [0.04, 0.06])
+@pytest.mark.parametrize("direction", [1, -1], ids=["toward_zero", "away_from_zero"])
 @pytest.mark.parametrize("windows", [STEADY, CHANGING], ids=["clock_edge_spike", "reversal"])
-def test_planted_excursion(share, windows):
-    figures = measured(excursions={windows[len(windows) // 2]: share})
+def test_planted_excursion(share, direction, windows):
+    figures = measured(excursions={windows[len(windows) // 2]: direction * share})
     assert figures["spike_pct"] == pytest.approx(100 * share, abs=0.25)
     assert (figures["spike_pct"] > 5) == (share > 0.05)
     assert figures["chip_errors"] == 0
     assert figures["extra_crossings"] == 0
 
 
-@pytest.mark.parametrize("first, last", [(0.06, 0.03), (0.03, 0.06)])
+@pytest.mark.parametrize("windows", [STEADY, CHANGING], ids=["between_equal_chips", "after_transition"])
+def test_large_spike_away_from_zero(windows):
+    figures = measured(excursions={windows[2]: -0.3})
+    assert figures["spike_pct"] == pytest.approx(30, abs=0.5)
+    assert figures["extra_crossings"] == 0
+
+
+@pytest.mark.parametrize("first, last", [(0.06, 0.03), (0.03, 0.06), (-0.06, 0.03), (0.03, -0.06),
+                                         (0.06, -0.03), (-0.03, 0.06)])
 def test_worst_spike_first_or_last(first, last):
     figures = measured(excursions={0: first, COUNT - 2: last})
+    assert figures["spike_pct"] == pytest.approx(6, abs=0.25)
+
+
+@pytest.mark.parametrize("toward, away", [(0.03, 0.06), (0.06, 0.03)])
+def test_worst_spike_of_both_directions_in_steady_windows(toward, away):
+    figures = measured(excursions={STEADY[1]: toward, STEADY[-2]: -away})
     assert figures["spike_pct"] == pytest.approx(6, abs=0.25)
 
 
@@ -138,6 +153,30 @@ def test_one_chip_shift(shifted):
     assert figures["rf_chip_errors"] == expected_errors
 
 
+@pytest.mark.parametrize("amplitude, errors", [(3e-6, COUNT), (0.04, COUNT), (0.06, 0), (0.3, 0)])
+def test_rf_amplitude_floor(amplitude, errors):
+    figures = measured(rf_scale=amplitude / generate.RF_AMPLITUDE)
+    assert figures["rf_chip_errors"] == errors
+    assert figures["chip_errors"] == 0
+
+
+@pytest.mark.parametrize("level, errors", [(0.12, 1), (0.2, 0)])
+@pytest.mark.parametrize("position", [0, -1], ids=["first_one", "last_one"])
+def test_one_weak_rf_chip(level, errors, position):
+    # the chip's own swing is cut too, but stays well clear of zero at the buffer output
+    one = np.flatnonzero(EXPECTED[:COUNT] == 1)[position]
+    figures = measured(levels={one: level})
+    assert figures["rf_chip_errors"] == errors
+    assert figures["chip_errors"] == 0
+
+
+def test_rf_errors_counts_weak_and_wrong_chips():
+    phasors = np.array([0.2, -0.2, 0.04, -0.06, 0.2]) * np.exp(0.5j)
+    assert chips.rf_errors(phasors, 0.5, [1, 0, 1, 0, 0]) == 2
+    assert chips.rf_errors(phasors, 0.5, [1, 0, 1, 0, 1]) == 1
+    assert chips.rf_errors(-phasors, 0.5, [1, 0, 1, 0, 1]) == 5
+
+
 def test_inverted_carrier():
     figures = measured(invert_carrier=True)
     assert figures["chip_errors"] == 0
@@ -161,6 +200,67 @@ def test_inverted_carrier_away_from_zero_phase(documented_phase):
     assert figures["rf_chip_errors"] == COUNT
 
 
+# internal clock against the bench clock
+
+@pytest.mark.parametrize("delay", [20e-12, 120e-12, 0.9e-9])
+def test_any_fixed_clock_delay(delay):
+    figures = measured(clock_delay=delay)
+    assert figures["chip_errors"] == 0
+    assert figures["rf_chip_errors"] == 0
+    assert figures["swing_mvppd"] == pytest.approx(2e3 * generate.SWING, rel=0.02)
+
+
+@pytest.mark.parametrize("edge", [3, 12, 30, 60],
+                         ids=["in_reset", "at_chip_4", "at_chip_22", "at_chip_52"])
+def test_swallowed_internal_edge_fails(edge):
+    time, columns = generate.chip_record(500, COUNT, swallowed=[edge])
+    with pytest.raises(MeasurementError, match="no internal clock edge for the bench clock edge"):
+        chips.measure(time, columns, 500, COUNT)
+
+
+@pytest.mark.parametrize("period", [3, 30], ids=["in_reset", "at_chip_22"])
+def test_extra_internal_edge_fails(period):
+    time, columns = generate.chip_record(500, COUNT, glitches=[period])
+    with pytest.raises(MeasurementError, match="two internal clock edges"):
+        chips.measure(time, columns, 500, COUNT)
+
+
+def test_internal_clock_stopping_before_the_end_fails():
+    time, columns = generate.chip_record(500, COUNT)
+    _, _, rising, _ = generate.chip_timing(500, COUNT + 2)
+    low = generate.CLOCK_COMMON - generate.CLOCK_SWING / 2
+    stopped = time > rising[-3] - 0.25e-9
+    columns["ck"] = np.where(stopped, low, columns["ck"])
+    columns["ckb"] = np.where(stopped, 2 * generate.CLOCK_COMMON - low, columns["ckb"])
+    with pytest.raises(MeasurementError, match="internal clock edges against"):
+        chips.measure(time, columns, 500, COUNT)
+
+
+def test_internal_clock_drifting_off_its_delay_fails():
+    # 1% of a period later each period from 100 ns on, so every interval stays in tolerance
+    time, columns = generate.chip_record(500, COUNT)
+    drift = 0.01 * np.maximum(time - 100e-9, 0)
+    for name in ("ck", "ckb"):
+        columns[name] = np.interp(time - drift, time, columns[name])
+    with pytest.raises(MeasurementError, match="ps behind its bench edge"):
+        chips.measure(time, columns, 500, COUNT)
+
+
+def test_bench_clock_at_another_rate_fails():
+    time, columns = generate.chip_record(500, 16)
+    columns["bclk"] = generate.BENCH_CLOCK_AMPLITUDE * np.sin(2 * np.pi * 250e6 * time)
+    with pytest.raises(MeasurementError, match="bench clock period"):
+        chips.measure(time, columns, 500, 16)
+
+
+def test_internal_clock_at_half_rate_fails():
+    time, columns = generate.chip_record(500, 16)
+    clock = np.sign(np.sin(np.pi * 500e6 * (time - 0.5e-9)))
+    columns["ck"], columns["ckb"] = 1 + 0.15 * clock, 1 - 0.15 * clock
+    with pytest.raises(MeasurementError, match="internal clock"):
+        chips.measure(time, columns, 500, 16)
+
+
 # measurement functions
 
 def test_worst_excursion_both_orders():
@@ -172,6 +272,18 @@ def test_worst_excursion_both_orders():
         for (center, _), (_, depth) in zip(dips, order):
             diff -= depth * np.exp(-0.5 * ((time - center) / 0.05) ** 2)
         assert chips.worst_excursion(time, diff, samples) == pytest.approx(0.3, abs=1e-3)
+
+
+@pytest.mark.parametrize("low", [-0.4, 0.4], ids=["low_chips", "high_chips"])
+def test_worst_excursion_away_from_zero_both_orders(low):
+    time = np.linspace(0, 3, 301)
+    samples = np.array([0.5, 1.5, 2.5])
+    spikes = [0.1, -0.25]
+    for order in (spikes, spikes[::-1]):
+        diff = np.full_like(time, low)
+        for center, size in zip((1.0, 2.0), order):
+            diff -= np.sign(low) * size * np.exp(-0.5 * ((time - center) / 0.05) ** 2)
+        assert chips.worst_excursion(time, diff, samples) == pytest.approx(0.25, abs=1e-3)
 
 
 def test_reversal_on_falling_transition():
@@ -226,7 +338,7 @@ def test_too_few_edges_is_an_error():
 
 def test_record_ending_inside_last_chip_is_an_error():
     time, columns = generate.chip_record(500, COUNT)
-    _, launches, _ = generate.chip_timing(500, COUNT)
+    _, launches, _, _ = generate.chip_timing(500, COUNT)
     keep = time < launches[-1] + 0.5e-9
     with pytest.raises(MeasurementError, match="before the end of chip"):
         chips.measure(time[keep], {name: value[keep] for name, value in columns.items()}, 500, COUNT)
@@ -298,10 +410,30 @@ def test_short_record_prints_no_figures(short_file, tmp_path, capsys):
     lines = short_file.read_text().split("\n")
     cut = tmp_path / "chip.dat"
     cut.write_text("\n".join(lines[: len(lines) // 3]) + "\n")
+    cut.with_suffix(".stop").write_text(short_file.with_suffix(".stop").read_text())
     status, out, err = run(["--file", cut, "--chip-rate", 500, "--chips", 16], capsys)
     assert status == 1
     assert out == ""
-    assert "clock edges" in err
+    assert "planned" in err
+
+
+def test_record_without_stop_file_fails(short_file, tmp_path, capsys):
+    record = tmp_path / "chip.dat"
+    record.write_text(short_file.read_text())
+    status, out, err = run(["--file", record, "--chip-rate", 500, "--chips", 16], capsys)
+    assert status == 1
+    assert out == ""
+    assert "chip.stop: file not found" in err
+
+
+def test_record_without_bench_clock_fails(tmp_path, capsys):
+    time, columns = generate.chip_record(500, 16)
+    names = [name for name in generate.CHIP_COLUMNS if name != "bclk"]
+    path = generate.write(tmp_path / "chip.dat", time, columns, names)
+    status, out, err = run(["--file", path, "--chip-rate", 500, "--chips", 16], capsys)
+    assert status == 1
+    assert out == ""
+    assert "no column 'bclk'" in err
 
 
 def test_broken_file_names_file_and_line(capsys):

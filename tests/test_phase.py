@@ -113,6 +113,7 @@ def test_command_line_settle_option(tmp_path, capsys):
 
 @pytest.mark.parametrize("name, line", [
     ("truncated.dat", 31), ("garbled.dat", 18), ("missing_column.dat", 1), ("not_a_number.dat", 13),
+    ("cut_in_number.dat", 41),
 ])
 def test_broken_files_fail(name, line, capsys):
     path = CASES / name
@@ -120,6 +121,33 @@ def test_broken_files_fail(name, line, capsys):
     assert status == 1
     assert out == ""
     assert f"{path}, line {line}:" in err
+
+
+@pytest.mark.parametrize("cut_ns", [19, 29.9])
+def test_record_cut_before_its_stop_fails(tmp_path, capsys, cut_ns):
+    # what is left still holds both code states for long enough to give a phase
+    time, columns = generate.phase_record(polar(0.3, 0), polar(0.3, 180), hold=15e-9)
+    path = generate.write(tmp_path / "phase.dat", time, columns, generate.PHASE_COLUMNS)
+    assert run(["--file", path], capsys)[0] == 0
+    keep = time <= cut_ns * 1e-9
+    generate.write(path, time[keep], {name: value[keep] for name, value in columns.items()},
+                   generate.PHASE_COLUMNS)
+    assert phase.measure(time[keep], {name: value[keep] for name, value in columns.items()})
+    path.with_suffix(".stop").write_text(generate.stop_text(30e-9))
+    status, out, err = run(["--file", path], capsys)
+    assert status == 1
+    assert out == ""
+    assert "planned 30 ns" in err
+
+
+def test_missing_stop_file_fails(tmp_path, capsys):
+    time, columns = generate.phase_record(polar(0.3, 0), polar(0.3, 180))
+    path = generate.write(tmp_path / "phase.dat", time, columns, generate.PHASE_COLUMNS)
+    path.with_suffix(".stop").unlink()
+    status, out, err = run(["--file", path], capsys)
+    assert status == 1
+    assert out == ""
+    assert "phase.stop: file not found" in err
 
 
 def test_missing_directory_is_named(monkeypatch, capsys):

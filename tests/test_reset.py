@@ -13,6 +13,7 @@ SUPPLY = 1.62
 SWING = 0.32
 CLOCK_SWING = 0.25
 OUTPUT_DELAY = 0.2
+CLOCK_DELAY = 80e-12
 
 INITIAL = (0, 1, 0, 0, 1, 1, 0, 1, 1, 0)
 FIRST = 4
@@ -37,19 +38,27 @@ def _level(time, values, changes):
     return level
 
 
-def reset_record(first=FIRST, count=11, initial=INITIAL, flips=(), rate=RATE, periods=PERIODS, seed=5):
+def reset_record(first=FIRST, count=11, initial=INITIAL, flips=(), rate=RATE, periods=PERIODS,
+                 swallowed=(), glitches=(), seed=5):
     """Record whose RSP is high at clock edges first..first+count-1, the register following the model.
 
-    flips lists (edge, stage) pairs whose stage is inverted after that edge.
+    flips lists (edge, stage) pairs whose stage is inverted after that edge. The internal clock
+    follows the bench clock by CLOCK_DELAY, less the swallowed edges and with a short extra pulse
+    in the low half of each period in glitches; the register steps on the edges that are left.
     """
     period = 1 / (rate * 1e6)
-    edges = (np.arange(periods) + 0.1) * period
+    bench = (np.arange(periods) + 0.1) * period - CLOCK_DELAY
+    rises = np.delete(bench + CLOCK_DELAY, list(swallowed))
+    falls = rises + period / 2
+    extra = (np.asarray(list(glitches), dtype=float) + 0.7) * period
+    rises, falls = np.concatenate((rises, extra)), np.concatenate((falls, extra + 0.15 * period))
+    edges = np.sort(rises)
     time = generate.time_grid(periods * period, edges, seed)
 
-    high = np.zeros(periods, dtype=bool)
+    high = np.zeros(edges.size, dtype=bool)
     high[first:first + count] = True
     states = [initial]
-    for index in range(periods):
+    for index in range(edges.size):
         state = reference.reset_step(states[-1]) if high[index] else reference.step(states[-1])
         states.append(state)
     states = np.array(states)
@@ -57,10 +66,11 @@ def reset_record(first=FIRST, count=11, initial=INITIAL, flips=(), rate=RATE, pe
         states[edge + 1, stage - 1] ^= 1
 
     changes = edges + OUTPUT_DELAY * period
-    high_clock = sum(_step(time, edge) - _step(time, edge + period / 2) for edge in edges)
+    high_clock = sum(_step(time, rise) for rise in rises) - sum(_step(time, fall) for fall in falls)
     clock = CLOCK_SWING * (high_clock - 0.5)
     asserted = _level(time, np.append(high, False).astype(float), changes)
     columns = {
+        "bclk": 0.3 * np.sin(2 * np.pi * (time - bench[0]) / period),
         "ck": 1.0 + clock,
         "ckb": 1.0 - clock,
         "rsp": SUPPLY - SWING * (1 - asserted),
@@ -156,6 +166,27 @@ def test_record_ending_before_the_first_free_state_is_an_error():
         reset.measure(time[keep], {name: value[keep] for name, value in columns.items()}, RATE)
 
 
+@pytest.mark.parametrize("edge", [FIRST + 3, FIRST + 12], ids=["in_reset", "after_release"])
+def test_swallowed_internal_edge_is_an_error(edge):
+    with pytest.raises(MeasurementError, match="no internal clock edge for the bench clock edge"):
+        measured(swallowed=[edge])
+
+
+@pytest.mark.parametrize("period", [FIRST + 3, FIRST + 12], ids=["in_reset", "after_release"])
+def test_extra_internal_edge_is_an_error(period):
+    with pytest.raises(MeasurementError, match="two internal clock edges"):
+        measured(glitches=[period])
+
+
+def test_internal_clock_stopping_before_the_end_is_an_error():
+    time, columns = reset_record()
+    stopped = time > (PERIODS - 3.4) * PERIOD
+    columns["ck"] = np.where(stopped, 1 - CLOCK_SWING / 2, columns["ck"])
+    columns["ckb"] = np.where(stopped, 1 + CLOCK_SWING / 2, columns["ckb"])
+    with pytest.raises(MeasurementError, match="internal clock edges against"):
+        reset.measure(time, columns, RATE)
+
+
 def test_wrong_chip_rate_is_an_error():
     with pytest.raises(MeasurementError, match="clock period"):
         reset.measure(*reset_record(), 125)
@@ -190,6 +221,7 @@ def test_truncated_file_fails(record_file, tmp_path, capsys):
     text = record_file.read_text()
     cut = tmp_path / "cut.dat"
     cut.write_text(text[: len(text) // 2 + 7])
+    cut.with_suffix(".stop").write_text(record_file.with_suffix(".stop").read_text())
     status, out, err = run(["--file", cut, "--chip-rate", RATE], capsys)
     assert status == 1
     assert out == ""
@@ -200,7 +232,25 @@ def test_record_cut_at_a_line_end_fails(record_file, tmp_path, capsys):
     text = record_file.read_text()
     cut = tmp_path / "cut.dat"
     cut.write_text(text[: text.index("\n", len(text) // 2) + 1])
+    cut.with_suffix(".stop").write_text(record_file.with_suffix(".stop").read_text())
     status, out, err = run(["--file", cut, "--chip-rate", RATE], capsys)
     assert status == 1
     assert out == ""
-    assert "still high" in err
+    assert "planned" in err
+
+
+def test_record_without_bench_clock_fails(tmp_path, capsys):
+    time, columns = reset_record()
+    path = generate.write(tmp_path / "reset.dat", time, columns, reset.COLUMNS[1:])
+    status, out, err = run(["--file", path, "--chip-rate", RATE], capsys)
+    assert status == 1
+    assert out == ""
+    assert "no column 'bclk'" in err
+
+
+def test_missing_stop_file_fails(record_file, capsys):
+    record_file.with_suffix(".stop").unlink()
+    status, out, err = run(["--file", record_file, "--chip-rate", RATE], capsys)
+    assert status == 1
+    assert out == ""
+    assert "reset.stop: file not found" in err

@@ -151,10 +151,12 @@ def test_truncated_file_fails(record_file, tmp_path, capsys, inside_line):
         end = text.index("\n", end) + 1
     cut = tmp_path / "cut.dat"
     cut.write_text(text[:end])
+    cut.with_suffix(".stop").write_text(record_file.with_suffix(".stop").read_text())
     status, out, err = run(["--file", cut], capsys)
     assert status == 1
     assert out == ""
     assert str(cut) in err
+    assert ("no newline" if inside_line else "planned") in err
 
 
 def test_garbled_file_fails(record_file, tmp_path, capsys):
@@ -162,6 +164,7 @@ def test_garbled_file_fails(record_file, tmp_path, capsys):
     lines[40] = lines[40].replace("e-", "x-", 1)
     garbled = tmp_path / "garbled.dat"
     garbled.write_text("\n".join(lines))
+    garbled.with_suffix(".stop").write_text(record_file.with_suffix(".stop").read_text())
     status, out, err = run(["--file", garbled], capsys)
     assert status == 1
     assert out == ""
@@ -171,10 +174,19 @@ def test_garbled_file_fails(record_file, tmp_path, capsys):
 def test_missing_column_fails(record_file, tmp_path, capsys):
     broken = tmp_path / "broken.dat"
     broken.write_text(record_file.read_text().replace("slave", "slack", 1))
+    broken.with_suffix(".stop").write_text(record_file.with_suffix(".stop").read_text())
     status, out, err = run(["--file", broken], capsys)
     assert status == 1
     assert out == ""
     assert "no column 'slave'" in err
+
+
+def test_missing_stop_file_fails(record_file, capsys):
+    record_file.with_suffix(".stop").unlink()
+    status, out, err = run(["--file", record_file], capsys)
+    assert status == 1
+    assert out == ""
+    assert "skew.stop: file not found" in err
 
 
 def test_missing_folder_is_named(monkeypatch, capsys):

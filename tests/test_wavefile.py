@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from maize.wavefile import WaveFileError, read
+from cases import generate
+from maize.wavefile import WaveFileError, planned_stop, read
 
 CASES = Path(__file__).parent / "cases"
 PHASE_COLUMNS = ["pnp", "pnn", "rfp", "rfn", "lop", "lon"]
@@ -18,9 +19,10 @@ GOOD = (
 )
 
 
-def written(tmp_path, text, name="record.dat"):
+def written(tmp_path, text, name="record.dat", stop="tstop = 1.0000000000e-12\n"):
     path = tmp_path / name
     path.write_text(text)
+    path.with_suffix(".stop").write_text(stop)
     return path
 
 
@@ -49,6 +51,16 @@ def test_reads_names_with_parentheses(tmp_path):
 
 def test_truncated_file_fails():
     fails_at(CASES / "truncated.dat", 31, PHASE_COLUMNS, "'rfp' is not a number: '1.40000000e\\+'")
+
+
+def test_cut_inside_the_last_number_fails():
+    fails_at(CASES / "cut_in_number.dat", 41, PHASE_COLUMNS, "no newline")
+
+
+@pytest.mark.parametrize("cut", ["  7.5", "  7.50000000e-05", "  7.50000000e-05 "])
+def test_last_row_without_newline_fails(tmp_path, cut):
+    text = GOOD[: GOOD.rindex("  7.50000000e-05 \n")] + cut
+    fails_at(written(tmp_path, text), 4, pattern="no newline")
 
 
 def test_garbled_file_fails():
@@ -141,3 +153,53 @@ def test_single_row_fails(tmp_path):
 
 def test_header_only_fails(tmp_path):
     fails_at(written(tmp_path, GOOD.split("\n")[0] + "\n"), 1, pattern="no data rows")
+
+
+# planned stop time
+
+def test_stop_as_ngspice_prints_it(tmp_path):
+    path = tmp_path / "chip.stop"
+    path.write_text("tstop = 8.5100000000e-08\n")
+    assert planned_stop(path) == pytest.approx(85.1e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("stop", ["2.0000000000e-12", "0.5000000000e-12", "1.0000100000e-12"],
+                         ids=["short", "past", "short_by_ten_ppm"])
+def test_record_off_its_planned_stop_fails(tmp_path, stop):
+    fails_at(written(tmp_path, GOOD, stop=f"tstop = {stop}\n"), 4, pattern="planned")
+
+
+def test_record_within_rounding_of_its_stop_passes(tmp_path):
+    time, _ = read(written(tmp_path, GOOD, stop="tstop = 1.0000000001e-12\n"), ["pnp"])
+    assert time[-1] == 1e-12
+
+
+def test_stop_file_named_by_caller(tmp_path):
+    path = written(tmp_path, GOOD, stop="tstop = 3e-12\n")
+    other = tmp_path / "other.stop"
+    other.write_text("tstop = 1e-12\n")
+    assert read(path, ["pnp"], other)[0][-1] == 1e-12
+    fails_at(path, 4, pattern="planned")
+
+
+def test_missing_stop_file_fails(tmp_path):
+    path = written(tmp_path, GOOD)
+    path.with_suffix(".stop").unlink()
+    with pytest.raises(WaveFileError, match="record.stop: file not found"):
+        read(path, ["pnp"])
+
+
+@pytest.mark.parametrize("text", [
+    "", "\n", "tstop = 1e-12", "tstop = \n", "tstop = 1e-1x\n", "stop = 1e-12\n",
+    "tstop = 1e-12\ntstop = 2e-12\n", "tstop = nan\n", "tstop = 0\n", "tstop = -1e-12\n",
+    "tstop = 1e999\n", "tstop = 1e-12 s\n",
+])
+def test_garbled_stop_file_fails(tmp_path, text):
+    with pytest.raises(WaveFileError, match="record.stop"):
+        read(written(tmp_path, GOOD, stop=text), ["pnp"])
+
+
+def test_generated_record_reaches_its_stop(tmp_path):
+    time, columns = generate.phase_record(0.2, -0.2, hold=1e-9)
+    path = generate.write(tmp_path / "phase.dat", time, columns)
+    assert read(path, ["rfp"])[0][-1] == pytest.approx(2e-9)

@@ -12,13 +12,15 @@ import numpy as np
 from maize import reference
 from maize.measure import CARRIER_HZ
 
-CHIP_COLUMNS = ["rst", "ck", "ckb", "rsp", "rsn", "pnp", "pnn", "rfp", "rfn", "lop", "lon", "idd", "vdd"]
+CHIP_COLUMNS = ["bclk", "rst", "ck", "ckb", "rsp", "rsn", "pnp", "pnn", "rfp", "rfn", "lop", "lon",
+                "idd", "vdd"]
 PHASE_COLUMNS = ["pnp", "pnn", "rfp", "rfn", "lop", "lon"]
 
 # levels (V)
 SUPPLY = 1.62
 SWING = 0.4
 CLOCK_SWING = 0.3
+BENCH_CLOCK_AMPLITUDE = 0.3
 CLOCK_COMMON = 0.95
 RF_AMPLITUDE = 0.3
 CARRIER_AMPLITUDE = 0.4
@@ -27,11 +29,13 @@ CARRIER_AMPLITUDE = 0.4
 FIRST_CLOCK_EDGE = 0.3
 RELEASE_EDGE = 5.5
 LAUNCH_DELAY = 0.15
+GLITCH = (0.6, 0.75)
 
 # timing (s)
 EDGE_TIME = 45e-12
 RF_DELAY = 40e-12
 TIME_STEP = 10e-12
+CLOCK_DELAY = 120e-12
 
 # 35 degrees off the documented code +1 phase, so the fit has to move
 MODULATOR_PHASE_DEG = reference.CODE_PLUS_PHASE_DEG + 35.0
@@ -80,32 +84,46 @@ def _pulses(time, centers, width):
     return total
 
 
-def chip_timing(chip_rate, chips):
-    """Chip period (s), launch edges (s) of the chips and all clock edges (s) of a record."""
+def chip_timing(chip_rate, chips, swallowed=(), glitches=()):
+    """Chip period (s), launch edges (s) of the chips, and the rising and falling CK-CKB edges (s).
+
+    swallowed lists rising edges (by index) that the internal clock loses, and glitches lists
+    periods in whose low half it gives one extra short pulse. The register steps on the edges
+    that are left, so the launches follow them.
+    """
     period = 1 / (chip_rate * 1e6)
-    first_chip = FIRST_CLOCK_EDGE + np.ceil(RELEASE_EDGE) + reference.LATENCY_EDGES
-    launches = (first_chip + np.arange(chips)) * period
-    clock_edges = (FIRST_CLOCK_EDGE + np.arange(first_chip + chips + 2)) * period
-    return period, launches, clock_edges
+    first_chip = int(np.ceil(RELEASE_EDGE)) + reference.LATENCY_EDGES
+    rising = (FIRST_CLOCK_EDGE + np.arange(first_chip + chips + 2)) * period
+    falling = rising + period / 2
+    rising, falling = np.delete(rising, list(swallowed)), np.delete(falling, list(swallowed))
+    glitches = np.asarray(list(glitches), dtype=float)
+    rising = np.sort(np.concatenate((rising, (FIRST_CLOCK_EDGE + glitches + GLITCH[0]) * period)))
+    falling = np.sort(np.concatenate((falling, (FIRST_CLOCK_EDGE + glitches + GLITCH[1]) * period)))
+    launches = rising[first_chip:first_chip + chips]
+    return period, launches, rising, falling
 
 
 def chip_record(chip_rate=500, chips=64, code=None, levels=None, excursions=None,
-                invert_carrier=False, modulator_phase_deg=MODULATOR_PHASE_DEG, seed=1):
+                invert_carrier=False, modulator_phase_deg=MODULATOR_PHASE_DEG, rf_scale=1.0,
+                clock_delay=CLOCK_DELAY, swallowed=(), glitches=(), seed=1):
     """Chip bench columns: the reference code with finite edges on a modulated 2.45 GHz carrier.
 
     code overrides the chips carried (0 or 1), levels maps a chip to a scale of its swing, and
     excursions maps a window between sampling points to a planted spike or reversal, as a share
-    of the peak-to-peak swing.
+    of the peak-to-peak swing: toward zero when positive, away from it when negative. The
+    internal clock follows the bench clock by clock_delay (s), less the swallowed edges and
+    plus the glitches of chip_timing.
     """
     carried = chips + 2
     code = reference.sequence(carried) if code is None else np.asarray(code)[:carried]
     scale = np.ones(carried)
     for index, level in (levels or {}).items():
         scale[index] = level
-    period, launches, clock_edges = chip_timing(chip_rate, carried)
+    period, launches, rising, falling = chip_timing(chip_rate, carried, swallowed, glitches)
+    clock_edges = chip_timing(chip_rate, carried)[2]
     middles = launches + LAUNCH_DELAY * period
     stop = launches[-1] + period
-    time = time_grid(stop, np.concatenate((clock_edges, middles)), seed)
+    time = time_grid(stop, np.concatenate((clock_edges, rising, middles)), seed)
 
     # code waveform
     values = SWING * scale * reference.code(code)
@@ -128,9 +146,12 @@ def chip_record(chip_rate=500, chips=64, code=None, levels=None, excursions=None
         "pnn": SUPPLY - SWING / 2 - code_wave / 2,
     }
 
-    # clock and reset
-    phase = 2 * np.pi * (time / period - FIRST_CLOCK_EDGE)
-    clock = CLOCK_SWING * np.tanh(3 * np.sin(phase))
+    # clocks and reset
+    bench_phase = 2 * np.pi * ((time + clock_delay) / period - FIRST_CLOCK_EDGE)
+    columns["bclk"] = BENCH_CLOCK_AMPLITUDE * np.sin(bench_phase)
+    edges = np.concatenate((rising, falling))
+    sizes = np.concatenate((np.ones(rising.size), -np.ones(falling.size)))
+    clock = CLOCK_SWING * (_steps(time, sizes, edges) - 0.5)
     columns["ck"] = CLOCK_COMMON + clock / 2
     columns["ckb"] = CLOCK_COMMON - clock / 2
     release = (FIRST_CLOCK_EDGE + RELEASE_EDGE) * period
@@ -142,7 +163,7 @@ def chip_record(chip_rate=500, chips=64, code=None, levels=None, excursions=None
     # carrier
     omega = 2 * np.pi * CARRIER_HZ
     carrier = CARRIER_AMPLITUDE * np.cos(omega * time)
-    rf = RF_AMPLITUDE * differential(time - RF_DELAY) / SWING * np.cos(
+    rf = rf_scale * RF_AMPLITUDE * differential(time - RF_DELAY) / SWING * np.cos(
         omega * time + np.radians(modulator_phase_deg))
     columns["rfp"] = 1.4 + rf / 2
     columns["rfn"] = 1.4 - rf / 2
@@ -198,22 +219,36 @@ def wrdata_text(time, columns, names=None):
     return text.getvalue()
 
 
+def stop_text(stop):
+    """The deck's planned stop time (s) as ngspice prints it into NAME.stop."""
+    return f"tstop = {stop:.10e}\n"
+
+
 def write(path, time, columns, names=None):
-    """Write columns as ngspice wrdata does, and return the path."""
-    Path(path).write_text(wrdata_text(time, columns, names))
+    """Write columns as ngspice wrdata does, with the planned stop beside them, and return the path."""
+    path = Path(path)
+    path.write_text(wrdata_text(time, columns, names))
+    path.with_suffix(".stop").write_text(stop_text(time[-1]))
     return path
 
 
 def write_broken_cases(folder):
-    """Rewrite the broken phase records kept in folder."""
+    """Rewrite the broken phase records kept in folder, each with the stop time of the whole record."""
     folder = Path(folder)
     time, columns = phase_record(0.2, -0.2, hold=0.1e-9)
     lines = wrdata_text(time[:40], {name: value[:40] for name, value in columns.items()}).split("\n")
+    for name in ("truncated", "garbled", "missing_column", "not_a_number", "cut_in_number"):
+        (folder / f"{name}.stop").write_text(stop_text(time[39]))
 
     # row 30 cut inside its rfp field
     truncated = lines[:31]
     truncated[30] = truncated[30][:61]
     (folder / "truncated.dat").write_text("\n".join(truncated))
+
+    # last row cut inside its last field, which still reads as a shorter number
+    cut = lines[:41]
+    cut[40] = cut[40].rstrip()[:-12]
+    (folder / "cut_in_number.dat").write_text("\n".join(cut))
 
     garbled = list(lines)
     garbled[17] = garbled[17].replace("e-", "O-", 1).replace("0", "O", 1)

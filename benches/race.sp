@@ -1,0 +1,209 @@
+MAIZE race bench: race margin and read-side dip of every latch in the register
+
+.include spice/maize_lfsr.spice
+
+.param rate={chip_rate}
+.param per={1u/rate}
+.param nchips=24
+* clkin's delay, so the release falls half a period ahead of an internal CK rising edge
+.param dclk={50p*1000/rate}
+.param trel={14.5*per+dclk}
+.param trise={trel-10*per}
+.param tstop={trel+(nchips+2)*per}
+.param tedge=100p
+
+* supply and bias, replica loop closed
+vdd vdd 0 {vdd}
+iiref vdd iref 50u
+riref vdd iref 1meg
+vrate rate_source 0 {rate > 250 ? vdd : 0}
+rrate rate_source rate 1k
+xbias vdd 0 iref rate vckh vbn vbm vbl rsw rswb vbn maize_bias
+cwire_vbn vbn 0 80f
+cwire_rsw rsw 0 80f
+cwire_rswb rswb 0 80f
+cwire_vbm vbm 0 20f
+cwire_vbl vbl 0 20f
+
+* clock, 600 mVppd sine at VDD-0.3 V, 50 ohm a side
+vckp ckps 0 sin({vdd-0.3} 0.15 {rate*1meg} 0)
+vckn ckns 0 sin({vdd-0.3} -0.15 {rate*1meg} 0)
+rckp ckps ckp 50
+rckn ckns ckn 50
+xclk vdd 0 ckp ckn ck ckb vbn rsw rswb vckh maize_clkin
+* clock runs outside the LFSR
+cwire_ckout ck 0 60f
+cwire_ckbout ckb 0 60f
+
+* reset for ten periods from a CMOS driver
+vrst rsts 0 pwl(0 0 {trise-tedge/2} 0 {trise+tedge/2} {vdd} {trel-tedge/2} {vdd} {trel+tedge/2} 0)
+rrst rsts rst 200
+xrst vdd 0 rst ck ckb rsp rsn vbn rsw rswb maize_rstin
+cwire_rsp rsp 0 20f
+cwire_rsn rsn 0 20f
+
+* register, and the buffer with the modulator's upper-quad gates as its load
+xl vdd 0 ck ckb rsp rsn qp qn vbn rsw rswb maize_lfsr
+xbuf vdd 0 qp qn pnp pnn vbn rswb maize_buf
+cgate_pnp pnp 0 220f
+cgate_pnn pnn 0 220f
+
+* estimated wire loads of the schematic LFSR, from the floorplan (latch pitch about 28 um, two rows
+* of ten flip-flops, spine in the channel fed from the middle); the extracted layout replaces them
+cwire_ck ck 0 150f
+cwire_ckb ckb 0 150f
+cwire_m1p xl.m1p 0 6f
+cwire_m1n xl.m1n 0 6f
+cwire_m2p xl.m2p 0 6f
+cwire_m2n xl.m2n 0 6f
+cwire_m3p xl.m3p 0 6f
+cwire_m3n xl.m3n 0 6f
+cwire_m4p xl.m4p 0 6f
+cwire_m4n xl.m4n 0 6f
+cwire_m5p xl.m5p 0 6f
+cwire_m5n xl.m5n 0 6f
+cwire_m6p xl.m6p 0 6f
+cwire_m6n xl.m6n 0 6f
+cwire_m7p xl.m7p 0 6f
+cwire_m7n xl.m7n 0 6f
+cwire_m8p xl.m8p 0 6f
+cwire_m8n xl.m8n 0 6f
+cwire_m9p xl.m9p 0 6f
+cwire_m9n xl.m9n 0 6f
+cwire_m10p xl.m10p 0 6f
+cwire_m10n xl.m10n 0 6f
+cwire_q1p xl.q1p 0 12f
+cwire_q1n xl.q1n 0 12f
+cwire_q2p xl.q2p 0 12f
+cwire_q2n xl.q2n 0 12f
+cwire_q3p xl.q3p 0 40f
+cwire_q3n xl.q3n 0 40f
+cwire_q4p xl.q4p 0 12f
+cwire_q4n xl.q4n 0 12f
+cwire_q5p xl.q5p 0 12f
+cwire_q5n xl.q5n 0 12f
+cwire_q6p xl.q6p 0 12f
+cwire_q6n xl.q6n 0 12f
+cwire_q7p xl.q7p 0 12f
+cwire_q7n xl.q7n 0 12f
+cwire_q8p xl.q8p 0 12f
+cwire_q8n xl.q8n 0 12f
+cwire_q9p xl.q9p 0 12f
+cwire_q9n xl.q9n 0 12f
+cwire_d1p xl.d1p 0 10f
+cwire_d1n xl.d1n 0 10f
+cwire_q10p qp 0 40f
+cwire_q10n qn 0 40f
+
+* latch states for the operating point
+.ic v(xl.m1p)={vdd} v(xl.m1n)={0.8*vdd} v(xl.q1p)={vdd} v(xl.q1n)={0.8*vdd}
++ v(xl.m2p)={vdd} v(xl.m2n)={0.8*vdd} v(xl.q2p)={vdd} v(xl.q2n)={0.8*vdd}
++ v(xl.m3p)={vdd} v(xl.m3n)={0.8*vdd} v(xl.q3p)={vdd} v(xl.q3n)={0.8*vdd}
++ v(xl.m4p)={vdd} v(xl.m4n)={0.8*vdd} v(xl.q4p)={vdd} v(xl.q4n)={0.8*vdd}
++ v(xl.m5p)={vdd} v(xl.m5n)={0.8*vdd} v(xl.q5p)={vdd} v(xl.q5n)={0.8*vdd}
++ v(xl.m6p)={vdd} v(xl.m6n)={0.8*vdd} v(xl.q6p)={vdd} v(xl.q6n)={0.8*vdd}
++ v(xl.m7p)={vdd} v(xl.m7n)={0.8*vdd} v(xl.q7p)={vdd} v(xl.q7n)={0.8*vdd}
++ v(xl.m8p)={vdd} v(xl.m8n)={0.8*vdd} v(xl.q8p)={vdd} v(xl.q8n)={0.8*vdd}
++ v(xl.m9p)={vdd} v(xl.m9n)={0.8*vdd} v(xl.q9p)={vdd} v(xl.q9n)={0.8*vdd}
++ v(xl.m10p)={vdd} v(xl.m10n)={0.8*vdd} v(qp)={vdd} v(qn)={0.8*vdd}
++ v(xrst.m1p)={0.8*vdd} v(xrst.m1n)={vdd} v(xrst.f1p)={0.8*vdd} v(xrst.f1n)={vdd}
++ v(xrst.m2p)={0.8*vdd} v(xrst.m2n)={vdd} v(xrst.f2p)={0.8*vdd} v(xrst.f2n)={vdd}
++ v(rsp)={0.8*vdd} v(rsn)={vdd}
+
+.save v(ck) v(ckb) v(xl.xm1.sk) v(xl.xm1.tail) v(xl.xm1.dpg) v(xl.xm1.dng) v(xl.m1p) v(xl.m1n)
++ v(xl.xs1.sk) v(xl.xs1.tail) v(xl.xs1.dpg) v(xl.xs1.dng) v(xl.q1p) v(xl.q1n)
++ v(xl.xm2.sk) v(xl.xm2.tail) v(xl.xm2.dpg) v(xl.xm2.dng) v(xl.m2p) v(xl.m2n)
++ v(xl.xs2.sk) v(xl.xs2.tail) v(xl.xs2.dpg) v(xl.xs2.dng) v(xl.q2p) v(xl.q2n)
++ v(xl.xm3.xl.sk) v(xl.xm3.xl.tail) v(xl.xm3.xl.dpg) v(xl.xm3.xl.dng) v(xl.m3p) v(xl.m3n)
++ v(xl.xs3.sk) v(xl.xs3.tail) v(xl.xs3.dpg) v(xl.xs3.dng) v(xl.q3p) v(xl.q3n)
++ v(xl.xm4.sk) v(xl.xm4.tail) v(xl.xm4.dpg) v(xl.xm4.dng) v(xl.m4p) v(xl.m4n)
++ v(xl.xs4.sk) v(xl.xs4.tail) v(xl.xs4.dpg) v(xl.xs4.dng) v(xl.q4p) v(xl.q4n)
++ v(xl.xm5.sk) v(xl.xm5.tail) v(xl.xm5.dpg) v(xl.xm5.dng) v(xl.m5p) v(xl.m5n)
++ v(xl.xs5.sk) v(xl.xs5.tail) v(xl.xs5.dpg) v(xl.xs5.dng) v(xl.q5p) v(xl.q5n)
++ v(xl.xm6.sk) v(xl.xm6.tail) v(xl.xm6.dpg) v(xl.xm6.dng) v(xl.m6p) v(xl.m6n)
++ v(xl.xs6.sk) v(xl.xs6.tail) v(xl.xs6.dpg) v(xl.xs6.dng) v(xl.q6p) v(xl.q6n)
++ v(xl.xm7.sk) v(xl.xm7.tail) v(xl.xm7.dpg) v(xl.xm7.dng) v(xl.m7p) v(xl.m7n)
++ v(xl.xs7.sk) v(xl.xs7.tail) v(xl.xs7.dpg) v(xl.xs7.dng) v(xl.q7p) v(xl.q7n)
++ v(xl.xm8.sk) v(xl.xm8.tail) v(xl.xm8.dpg) v(xl.xm8.dng) v(xl.m8p) v(xl.m8n)
++ v(xl.xs8.sk) v(xl.xs8.tail) v(xl.xs8.dpg) v(xl.xs8.dng) v(xl.q8p) v(xl.q8n)
++ v(xl.xm9.sk) v(xl.xm9.tail) v(xl.xm9.dpg) v(xl.xm9.dng) v(xl.m9p) v(xl.m9n)
++ v(xl.xs9.sk) v(xl.xs9.tail) v(xl.xs9.dpg) v(xl.xs9.dng) v(xl.q9p) v(xl.q9n)
++ v(xl.xm10.sk) v(xl.xm10.tail) v(xl.xm10.dpg) v(xl.xm10.dng) v(xl.m10p) v(xl.m10n)
++ v(xl.xs10.sk) v(xl.xs10.tail) v(xl.xs10.dpg) v(xl.xs10.dng) v(qp) v(qn)
+
+* A 10 ps step, since the race margin and the dip are tens of ps.
+.option klu
+.csparam tstop={tstop}
+.csparam trel={trel}
+.tran 10p {tstop} {trel} 10p
+
+.control
+run
+print tstop > race.stop
+let ck = v(ck)
+let ckb = v(ckb)
+let m1_read = v(xl.xm1.sk) - v(xl.xm1.tail)
+let m1_gate = v(xl.xm1.dpg) - v(xl.xm1.dng)
+let m1_out = v(xl.m1p) - v(xl.m1n)
+let s1_read = v(xl.xs1.sk) - v(xl.xs1.tail)
+let s1_gate = v(xl.xs1.dpg) - v(xl.xs1.dng)
+let s1_out = v(xl.q1p) - v(xl.q1n)
+let m2_read = v(xl.xm2.sk) - v(xl.xm2.tail)
+let m2_gate = v(xl.xm2.dpg) - v(xl.xm2.dng)
+let m2_out = v(xl.m2p) - v(xl.m2n)
+let s2_read = v(xl.xs2.sk) - v(xl.xs2.tail)
+let s2_gate = v(xl.xs2.dpg) - v(xl.xs2.dng)
+let s2_out = v(xl.q2p) - v(xl.q2n)
+let m3_read = v(xl.xm3.xl.sk) - v(xl.xm3.xl.tail)
+let m3_gate = v(xl.xm3.xl.dpg) - v(xl.xm3.xl.dng)
+let m3_out = v(xl.m3p) - v(xl.m3n)
+let s3_read = v(xl.xs3.sk) - v(xl.xs3.tail)
+let s3_gate = v(xl.xs3.dpg) - v(xl.xs3.dng)
+let s3_out = v(xl.q3p) - v(xl.q3n)
+let m4_read = v(xl.xm4.sk) - v(xl.xm4.tail)
+let m4_gate = v(xl.xm4.dpg) - v(xl.xm4.dng)
+let m4_out = v(xl.m4p) - v(xl.m4n)
+let s4_read = v(xl.xs4.sk) - v(xl.xs4.tail)
+let s4_gate = v(xl.xs4.dpg) - v(xl.xs4.dng)
+let s4_out = v(xl.q4p) - v(xl.q4n)
+let m5_read = v(xl.xm5.sk) - v(xl.xm5.tail)
+let m5_gate = v(xl.xm5.dpg) - v(xl.xm5.dng)
+let m5_out = v(xl.m5p) - v(xl.m5n)
+let s5_read = v(xl.xs5.sk) - v(xl.xs5.tail)
+let s5_gate = v(xl.xs5.dpg) - v(xl.xs5.dng)
+let s5_out = v(xl.q5p) - v(xl.q5n)
+let m6_read = v(xl.xm6.sk) - v(xl.xm6.tail)
+let m6_gate = v(xl.xm6.dpg) - v(xl.xm6.dng)
+let m6_out = v(xl.m6p) - v(xl.m6n)
+let s6_read = v(xl.xs6.sk) - v(xl.xs6.tail)
+let s6_gate = v(xl.xs6.dpg) - v(xl.xs6.dng)
+let s6_out = v(xl.q6p) - v(xl.q6n)
+let m7_read = v(xl.xm7.sk) - v(xl.xm7.tail)
+let m7_gate = v(xl.xm7.dpg) - v(xl.xm7.dng)
+let m7_out = v(xl.m7p) - v(xl.m7n)
+let s7_read = v(xl.xs7.sk) - v(xl.xs7.tail)
+let s7_gate = v(xl.xs7.dpg) - v(xl.xs7.dng)
+let s7_out = v(xl.q7p) - v(xl.q7n)
+let m8_read = v(xl.xm8.sk) - v(xl.xm8.tail)
+let m8_gate = v(xl.xm8.dpg) - v(xl.xm8.dng)
+let m8_out = v(xl.m8p) - v(xl.m8n)
+let s8_read = v(xl.xs8.sk) - v(xl.xs8.tail)
+let s8_gate = v(xl.xs8.dpg) - v(xl.xs8.dng)
+let s8_out = v(xl.q8p) - v(xl.q8n)
+let m9_read = v(xl.xm9.sk) - v(xl.xm9.tail)
+let m9_gate = v(xl.xm9.dpg) - v(xl.xm9.dng)
+let m9_out = v(xl.m9p) - v(xl.m9n)
+let s9_read = v(xl.xs9.sk) - v(xl.xs9.tail)
+let s9_gate = v(xl.xs9.dpg) - v(xl.xs9.dng)
+let s9_out = v(xl.q9p) - v(xl.q9n)
+let m10_read = v(xl.xm10.sk) - v(xl.xm10.tail)
+let m10_gate = v(xl.xm10.dpg) - v(xl.xm10.dng)
+let m10_out = v(xl.m10p) - v(xl.m10n)
+let s10_read = v(xl.xs10.sk) - v(xl.xs10.tail)
+let s10_gate = v(xl.xs10.dpg) - v(xl.xs10.dng)
+let s10_out = v(qp) - v(qn)
+set wr_singlescale
+set wr_vecnames
+wrdata race.dat ck ckb m1_read m1_gate m1_out s1_read s1_gate s1_out m2_read m2_gate m2_out s2_read s2_gate s2_out m3_read m3_gate m3_out s3_read s3_gate s3_out m4_read m4_gate m4_out s4_read s4_gate s4_out m5_read m5_gate m5_out s5_read s5_gate s5_out m6_read m6_gate m6_out s6_read s6_gate s6_out m7_read m7_gate m7_out s7_read s7_gate s7_out m8_read m8_gate m8_out s8_read s8_gate s8_out m9_read m9_gate m9_out s9_read s9_gate s9_out m10_read m10_gate m10_out s10_read s10_gate s10_out
+.endc
+.end
