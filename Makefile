@@ -2,15 +2,17 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/maize.toml
+LFSR_CONFIG = signoff/maize_lfsr.toml
+GDS = build/gds/maize_lfsr.gds
 CHIP_RUN = build/chip_tt
 
-.PHONY: chip test pytest signoff clean oppoints crossed
+.PHONY: chip test pytest signoff layout clean oppoints crossed rails
 
 # chip bench at tt, 500 Mchip/s, 128 chips, then a plot of PNP-PNN and RFP-RFN
 # signoff sim judges every chip row on the run it is given, so rows of other conditions (power_125,
 # say) print as missed here and its status is non-zero on a healthy run. The plot is drawn whatever
 # it returns; the row lines it prints are the verdict, and `make test` is the sign-off.
-chip:
+chip: layout
 	-$(SIGNOFF) sim $(CONFIG) chip --corner tt --at chip_rate=500 --at chips=128 --at vdd=1.8 \
 		--samples 0 -j 1 --out $(CHIP_RUN)
 	$(PYTHON) -m maize.plot $$(ls $(CHIP_RUN)/spec/chip/*/chip.dat | head -n 1) build/chip_tt.png \
@@ -18,11 +20,17 @@ chip:
 
 test: pytest signoff
 
+# the drawn register, from its klayout.db script
+layout: $(GDS)
+$(GDS): layout/maize_lfsr.py
+	$(PYTHON) layout/maize_lfsr.py
+
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: layout
 	cat signoff/pending
+	$(SIGNOFF) run $(LFSR_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 clean:
@@ -32,7 +40,7 @@ clean:
 # signoff sim exits non-zero when any row misses at the corner it is given (the tt power rows
 # at ss_cold, say), so its status is ignored here; maize.optable fails on a run that did not finish.
 OP_RUNS = build/op_ss_cold_500 build/op_ss_cold_125 build/op_ff_cold_500 build/op_ff_cold_125
-oppoints:
+oppoints: layout
 	rm -rf $(OP_RUNS)
 	-$(SIGNOFF) sim $(CONFIG) chip --corner ss_cold --at chip_rate=500 --at chips=16 --at vdd=1.62 --samples 0 -j 1 --out build/op_ss_cold_500
 	-$(SIGNOFF) sim $(CONFIG) chip --corner ss_cold --at chip_rate=125 --at chips=16 --at vdd=1.62 --samples 0 -j 1 --out build/op_ss_cold_125
@@ -43,8 +51,13 @@ oppoints:
 # crossed corners, one short bench a block, outside CI; the results go into doc/corners.md
 CROSSED = sweeps/crossed.toml
 CROSSED_CORNERS = ff_hot_low,ss_lowrc_cold,ff_highrc_cold,sf_low,fs_low
-crossed:
+crossed: layout
 	-$(SIGNOFF) sim $(CROSSED) loop startup --corner $(CROSSED_CORNERS) --at chip_rate=125,500 -j 4 --out build/crossed/bias
 	-$(SIGNOFF) sim $(CROSSED) skew reset race --corner $(CROSSED_CORNERS) --at chip_rate=125,500 -j 4 --out build/crossed/register
 	-$(SIGNOFF) sim $(CROSSED) phase --corner $(CROSSED_CORNERS) --at chip_rate=500 -j 4 --out build/crossed/modulator
 	-$(SIGNOFF) sim $(CROSSED) chip --corner $(CROSSED_CORNERS) --at chip_rate=500 --at chips=64 -j 4 --out build/crossed/chip
+
+# chip bench with the register's hand-computed rail resistance, ss_cold, both rates, outside CI
+rails: layout
+	-$(SIGNOFF) sim $(CONFIG) rails --corner ss_cold --at chip_rate=125,500 --at chips=128 --at vdd=1.62 \
+		--samples 0 -j 2 --out build/rails

@@ -44,53 +44,6 @@ Cpadn RFN 0 200f
 
 XDUT VDD 0 IREF CKP CKN RST RATE LOP LON RFP RFN maize_top
 
-* estimated wire loads of the schematic LFSR, from the floorplan (latch pitch about 28 um, two rows
-* of ten flip-flops, spine in the channel fed from the middle); the extracted layout replaces them
-cwire_ck xdut.ck 0 150f
-cwire_ckb xdut.ckb 0 150f
-cwire_m1p xdut.xlfsr.m1p 0 6f
-cwire_m1n xdut.xlfsr.m1n 0 6f
-cwire_m2p xdut.xlfsr.m2p 0 6f
-cwire_m2n xdut.xlfsr.m2n 0 6f
-cwire_m3p xdut.xlfsr.m3p 0 6f
-cwire_m3n xdut.xlfsr.m3n 0 6f
-cwire_m4p xdut.xlfsr.m4p 0 6f
-cwire_m4n xdut.xlfsr.m4n 0 6f
-cwire_m5p xdut.xlfsr.m5p 0 6f
-cwire_m5n xdut.xlfsr.m5n 0 6f
-cwire_m6p xdut.xlfsr.m6p 0 6f
-cwire_m6n xdut.xlfsr.m6n 0 6f
-cwire_m7p xdut.xlfsr.m7p 0 6f
-cwire_m7n xdut.xlfsr.m7n 0 6f
-cwire_m8p xdut.xlfsr.m8p 0 6f
-cwire_m8n xdut.xlfsr.m8n 0 6f
-cwire_m9p xdut.xlfsr.m9p 0 6f
-cwire_m9n xdut.xlfsr.m9n 0 6f
-cwire_m10p xdut.xlfsr.m10p 0 6f
-cwire_m10n xdut.xlfsr.m10n 0 6f
-cwire_q1p xdut.xlfsr.q1p 0 12f
-cwire_q1n xdut.xlfsr.q1n 0 12f
-cwire_q2p xdut.xlfsr.q2p 0 12f
-cwire_q2n xdut.xlfsr.q2n 0 12f
-cwire_q3p xdut.xlfsr.q3p 0 40f
-cwire_q3n xdut.xlfsr.q3n 0 40f
-cwire_q4p xdut.xlfsr.q4p 0 12f
-cwire_q4n xdut.xlfsr.q4n 0 12f
-cwire_q5p xdut.xlfsr.q5p 0 12f
-cwire_q5n xdut.xlfsr.q5n 0 12f
-cwire_q6p xdut.xlfsr.q6p 0 12f
-cwire_q6n xdut.xlfsr.q6n 0 12f
-cwire_q7p xdut.xlfsr.q7p 0 12f
-cwire_q7n xdut.xlfsr.q7n 0 12f
-cwire_q8p xdut.xlfsr.q8p 0 12f
-cwire_q8n xdut.xlfsr.q8n 0 12f
-cwire_q9p xdut.xlfsr.q9p 0 12f
-cwire_q9n xdut.xlfsr.q9n 0 12f
-cwire_d1p xdut.xlfsr.d1p 0 10f
-cwire_d1n xdut.xlfsr.d1n 0 10f
-cwire_q10p xdut.qp 0 40f
-cwire_q10n xdut.qn 0 40f
-
 * latch states for the operating point
 * The clock starts at its crossing, where every latch half reads; without these the ring through
 * the XOR has no operating point that ngspice finds, and its transient fallback can run for hours.
@@ -110,13 +63,14 @@ cwire_q10n xdut.qn 0 40f
 
 .save v(ckps) v(ckns) v(RST) v(xdut.CK) v(xdut.CKB) v(xdut.RSP) v(xdut.RSN) v(xdut.PNP) v(xdut.PNN)
 + v(RFP) v(RFN) v(LOP) v(LON) i(Vdd) v(VDD)
-+ v(xdut.xlfsr.xs5.tail) v(xdut.xlfsr.xx.tail) v(xdut.xbias.replica_tail)
++ v(xdut.xlfsr.xs5_tail) v(xdut.xlfsr.xx_tail) v(xdut.xbias.replica_tail)
 + v(xdut.xbias.ota_out) v(xdut.xbias.ota_source) v(xdut.xmod.tail) v(xdut.VBN) v(xdut.VCKH)
 
 * operating points over the coded part of the run
-.meas tran op_latch_tail_min_v min v(xdut.xlfsr.xs5.tail) from={trel} to={tstop}
-.meas tran op_latch_tail_max_v max v(xdut.xlfsr.xs5.tail) from={trel} to={tstop}
-.meas tran op_xor_tail_min_v min v(xdut.xlfsr.xx.tail) from={trel} to={tstop}
+* Nets inside the drawn register go by their extracted names (xs5_tail for xs5.tail).
+.meas tran op_latch_tail_min_v min v(xdut.xlfsr.xs5_tail) from={trel} to={tstop}
+.meas tran op_latch_tail_max_v max v(xdut.xlfsr.xs5_tail) from={trel} to={tstop}
+.meas tran op_xor_tail_min_v min v(xdut.xlfsr.xx_tail) from={trel} to={tstop}
 .meas tran op_replica_tail_v avg v(xdut.xbias.replica_tail) from={trel} to={tstop}
 .meas tran op_ck_high_v max v(xdut.CK) from={trel} to={tstop}
 .meas tran op_ck_low_v min v(xdut.CK) from={trel} to={tstop}

@@ -1,4 +1,5 @@
 MAIZE race bench: race margin and read-side dip of every latch in the register
+* Nets inside the drawn register go by their extracted names (xm3_xl_sk for xm3.xl.sk).
 
 .include spice/maize_lfsr.spice
 
@@ -48,53 +49,6 @@ xbuf vdd 0 qp qn pnp pnn vbn rswb maize_buf
 cgate_pnp pnp 0 220f
 cgate_pnn pnn 0 220f
 
-* estimated wire loads of the schematic LFSR, from the floorplan (latch pitch about 28 um, two rows
-* of ten flip-flops, spine in the channel fed from the middle); the extracted layout replaces them
-cwire_ck ck 0 150f
-cwire_ckb ckb 0 150f
-cwire_m1p xl.m1p 0 6f
-cwire_m1n xl.m1n 0 6f
-cwire_m2p xl.m2p 0 6f
-cwire_m2n xl.m2n 0 6f
-cwire_m3p xl.m3p 0 6f
-cwire_m3n xl.m3n 0 6f
-cwire_m4p xl.m4p 0 6f
-cwire_m4n xl.m4n 0 6f
-cwire_m5p xl.m5p 0 6f
-cwire_m5n xl.m5n 0 6f
-cwire_m6p xl.m6p 0 6f
-cwire_m6n xl.m6n 0 6f
-cwire_m7p xl.m7p 0 6f
-cwire_m7n xl.m7n 0 6f
-cwire_m8p xl.m8p 0 6f
-cwire_m8n xl.m8n 0 6f
-cwire_m9p xl.m9p 0 6f
-cwire_m9n xl.m9n 0 6f
-cwire_m10p xl.m10p 0 6f
-cwire_m10n xl.m10n 0 6f
-cwire_q1p xl.q1p 0 12f
-cwire_q1n xl.q1n 0 12f
-cwire_q2p xl.q2p 0 12f
-cwire_q2n xl.q2n 0 12f
-cwire_q3p xl.q3p 0 40f
-cwire_q3n xl.q3n 0 40f
-cwire_q4p xl.q4p 0 12f
-cwire_q4n xl.q4n 0 12f
-cwire_q5p xl.q5p 0 12f
-cwire_q5n xl.q5n 0 12f
-cwire_q6p xl.q6p 0 12f
-cwire_q6n xl.q6n 0 12f
-cwire_q7p xl.q7p 0 12f
-cwire_q7n xl.q7n 0 12f
-cwire_q8p xl.q8p 0 12f
-cwire_q8n xl.q8n 0 12f
-cwire_q9p xl.q9p 0 12f
-cwire_q9n xl.q9n 0 12f
-cwire_d1p xl.d1p 0 10f
-cwire_d1n xl.d1n 0 10f
-cwire_q10p qp 0 40f
-cwire_q10n qn 0 40f
-
 * latch states for the operating point
 .ic v(xl.m1p)={vdd} v(xl.m1n)={0.8*vdd} v(xl.q1p)={vdd} v(xl.q1n)={0.8*vdd}
 + v(xl.m2p)={vdd} v(xl.m2n)={0.8*vdd} v(xl.q2p)={vdd} v(xl.q2n)={0.8*vdd}
@@ -110,26 +64,26 @@ cwire_q10n qn 0 40f
 + v(xrst.m2p)={0.8*vdd} v(xrst.m2n)={vdd} v(xrst.f2p)={0.8*vdd} v(xrst.f2n)={vdd}
 + v(rsp)={0.8*vdd} v(rsn)={vdd}
 
-.save v(ck) v(ckb) v(xl.xm1.sk) v(xl.xm1.tail) v(xl.xm1.dpg) v(xl.xm1.dng) v(xl.m1p) v(xl.m1n)
-+ v(xl.xs1.sk) v(xl.xs1.tail) v(xl.xs1.dpg) v(xl.xs1.dng) v(xl.q1p) v(xl.q1n)
-+ v(xl.xm2.sk) v(xl.xm2.tail) v(xl.xm2.dpg) v(xl.xm2.dng) v(xl.m2p) v(xl.m2n)
-+ v(xl.xs2.sk) v(xl.xs2.tail) v(xl.xs2.dpg) v(xl.xs2.dng) v(xl.q2p) v(xl.q2n)
-+ v(xl.xm3.xl.sk) v(xl.xm3.xl.tail) v(xl.xm3.xl.dpg) v(xl.xm3.xl.dng) v(xl.m3p) v(xl.m3n)
-+ v(xl.xs3.sk) v(xl.xs3.tail) v(xl.xs3.dpg) v(xl.xs3.dng) v(xl.q3p) v(xl.q3n)
-+ v(xl.xm4.sk) v(xl.xm4.tail) v(xl.xm4.dpg) v(xl.xm4.dng) v(xl.m4p) v(xl.m4n)
-+ v(xl.xs4.sk) v(xl.xs4.tail) v(xl.xs4.dpg) v(xl.xs4.dng) v(xl.q4p) v(xl.q4n)
-+ v(xl.xm5.sk) v(xl.xm5.tail) v(xl.xm5.dpg) v(xl.xm5.dng) v(xl.m5p) v(xl.m5n)
-+ v(xl.xs5.sk) v(xl.xs5.tail) v(xl.xs5.dpg) v(xl.xs5.dng) v(xl.q5p) v(xl.q5n)
-+ v(xl.xm6.sk) v(xl.xm6.tail) v(xl.xm6.dpg) v(xl.xm6.dng) v(xl.m6p) v(xl.m6n)
-+ v(xl.xs6.sk) v(xl.xs6.tail) v(xl.xs6.dpg) v(xl.xs6.dng) v(xl.q6p) v(xl.q6n)
-+ v(xl.xm7.sk) v(xl.xm7.tail) v(xl.xm7.dpg) v(xl.xm7.dng) v(xl.m7p) v(xl.m7n)
-+ v(xl.xs7.sk) v(xl.xs7.tail) v(xl.xs7.dpg) v(xl.xs7.dng) v(xl.q7p) v(xl.q7n)
-+ v(xl.xm8.sk) v(xl.xm8.tail) v(xl.xm8.dpg) v(xl.xm8.dng) v(xl.m8p) v(xl.m8n)
-+ v(xl.xs8.sk) v(xl.xs8.tail) v(xl.xs8.dpg) v(xl.xs8.dng) v(xl.q8p) v(xl.q8n)
-+ v(xl.xm9.sk) v(xl.xm9.tail) v(xl.xm9.dpg) v(xl.xm9.dng) v(xl.m9p) v(xl.m9n)
-+ v(xl.xs9.sk) v(xl.xs9.tail) v(xl.xs9.dpg) v(xl.xs9.dng) v(xl.q9p) v(xl.q9n)
-+ v(xl.xm10.sk) v(xl.xm10.tail) v(xl.xm10.dpg) v(xl.xm10.dng) v(xl.m10p) v(xl.m10n)
-+ v(xl.xs10.sk) v(xl.xs10.tail) v(xl.xs10.dpg) v(xl.xs10.dng) v(qp) v(qn)
+.save v(ck) v(ckb) v(xl.xm1_sk) v(xl.xm1_tail) v(xl.xm1_dpg) v(xl.xm1_dng) v(xl.m1p) v(xl.m1n)
++ v(xl.xs1_sk) v(xl.xs1_tail) v(xl.xs1_dpg) v(xl.xs1_dng) v(xl.q1p) v(xl.q1n)
++ v(xl.xm2_sk) v(xl.xm2_tail) v(xl.xm2_dpg) v(xl.xm2_dng) v(xl.m2p) v(xl.m2n)
++ v(xl.xs2_sk) v(xl.xs2_tail) v(xl.xs2_dpg) v(xl.xs2_dng) v(xl.q2p) v(xl.q2n)
++ v(xl.xm3_xl_sk) v(xl.xm3_xl_tail) v(xl.xm3_xl_dpg) v(xl.xm3_xl_dng) v(xl.m3p) v(xl.m3n)
++ v(xl.xs3_sk) v(xl.xs3_tail) v(xl.xs3_dpg) v(xl.xs3_dng) v(xl.q3p) v(xl.q3n)
++ v(xl.xm4_sk) v(xl.xm4_tail) v(xl.xm4_dpg) v(xl.xm4_dng) v(xl.m4p) v(xl.m4n)
++ v(xl.xs4_sk) v(xl.xs4_tail) v(xl.xs4_dpg) v(xl.xs4_dng) v(xl.q4p) v(xl.q4n)
++ v(xl.xm5_sk) v(xl.xm5_tail) v(xl.xm5_dpg) v(xl.xm5_dng) v(xl.m5p) v(xl.m5n)
++ v(xl.xs5_sk) v(xl.xs5_tail) v(xl.xs5_dpg) v(xl.xs5_dng) v(xl.q5p) v(xl.q5n)
++ v(xl.xm6_sk) v(xl.xm6_tail) v(xl.xm6_dpg) v(xl.xm6_dng) v(xl.m6p) v(xl.m6n)
++ v(xl.xs6_sk) v(xl.xs6_tail) v(xl.xs6_dpg) v(xl.xs6_dng) v(xl.q6p) v(xl.q6n)
++ v(xl.xm7_sk) v(xl.xm7_tail) v(xl.xm7_dpg) v(xl.xm7_dng) v(xl.m7p) v(xl.m7n)
++ v(xl.xs7_sk) v(xl.xs7_tail) v(xl.xs7_dpg) v(xl.xs7_dng) v(xl.q7p) v(xl.q7n)
++ v(xl.xm8_sk) v(xl.xm8_tail) v(xl.xm8_dpg) v(xl.xm8_dng) v(xl.m8p) v(xl.m8n)
++ v(xl.xs8_sk) v(xl.xs8_tail) v(xl.xs8_dpg) v(xl.xs8_dng) v(xl.q8p) v(xl.q8n)
++ v(xl.xm9_sk) v(xl.xm9_tail) v(xl.xm9_dpg) v(xl.xm9_dng) v(xl.m9p) v(xl.m9n)
++ v(xl.xs9_sk) v(xl.xs9_tail) v(xl.xs9_dpg) v(xl.xs9_dng) v(xl.q9p) v(xl.q9n)
++ v(xl.xm10_sk) v(xl.xm10_tail) v(xl.xm10_dpg) v(xl.xm10_dng) v(xl.m10p) v(xl.m10n)
++ v(xl.xs10_sk) v(xl.xs10_tail) v(xl.xs10_dpg) v(xl.xs10_dng) v(qp) v(qn)
 
 * A 10 ps step, since the race margin and the dip are tens of ps.
 .option klu
@@ -142,65 +96,65 @@ run
 print tstop > race.stop
 let ck = v(ck)
 let ckb = v(ckb)
-let m1_read = v(xl.xm1.sk) - v(xl.xm1.tail)
-let m1_gate = v(xl.xm1.dpg) - v(xl.xm1.dng)
+let m1_read = v(xl.xm1_sk) - v(xl.xm1_tail)
+let m1_gate = v(xl.xm1_dpg) - v(xl.xm1_dng)
 let m1_out = v(xl.m1p) - v(xl.m1n)
-let s1_read = v(xl.xs1.sk) - v(xl.xs1.tail)
-let s1_gate = v(xl.xs1.dpg) - v(xl.xs1.dng)
+let s1_read = v(xl.xs1_sk) - v(xl.xs1_tail)
+let s1_gate = v(xl.xs1_dpg) - v(xl.xs1_dng)
 let s1_out = v(xl.q1p) - v(xl.q1n)
-let m2_read = v(xl.xm2.sk) - v(xl.xm2.tail)
-let m2_gate = v(xl.xm2.dpg) - v(xl.xm2.dng)
+let m2_read = v(xl.xm2_sk) - v(xl.xm2_tail)
+let m2_gate = v(xl.xm2_dpg) - v(xl.xm2_dng)
 let m2_out = v(xl.m2p) - v(xl.m2n)
-let s2_read = v(xl.xs2.sk) - v(xl.xs2.tail)
-let s2_gate = v(xl.xs2.dpg) - v(xl.xs2.dng)
+let s2_read = v(xl.xs2_sk) - v(xl.xs2_tail)
+let s2_gate = v(xl.xs2_dpg) - v(xl.xs2_dng)
 let s2_out = v(xl.q2p) - v(xl.q2n)
-let m3_read = v(xl.xm3.xl.sk) - v(xl.xm3.xl.tail)
-let m3_gate = v(xl.xm3.xl.dpg) - v(xl.xm3.xl.dng)
+let m3_read = v(xl.xm3_xl_sk) - v(xl.xm3_xl_tail)
+let m3_gate = v(xl.xm3_xl_dpg) - v(xl.xm3_xl_dng)
 let m3_out = v(xl.m3p) - v(xl.m3n)
-let s3_read = v(xl.xs3.sk) - v(xl.xs3.tail)
-let s3_gate = v(xl.xs3.dpg) - v(xl.xs3.dng)
+let s3_read = v(xl.xs3_sk) - v(xl.xs3_tail)
+let s3_gate = v(xl.xs3_dpg) - v(xl.xs3_dng)
 let s3_out = v(xl.q3p) - v(xl.q3n)
-let m4_read = v(xl.xm4.sk) - v(xl.xm4.tail)
-let m4_gate = v(xl.xm4.dpg) - v(xl.xm4.dng)
+let m4_read = v(xl.xm4_sk) - v(xl.xm4_tail)
+let m4_gate = v(xl.xm4_dpg) - v(xl.xm4_dng)
 let m4_out = v(xl.m4p) - v(xl.m4n)
-let s4_read = v(xl.xs4.sk) - v(xl.xs4.tail)
-let s4_gate = v(xl.xs4.dpg) - v(xl.xs4.dng)
+let s4_read = v(xl.xs4_sk) - v(xl.xs4_tail)
+let s4_gate = v(xl.xs4_dpg) - v(xl.xs4_dng)
 let s4_out = v(xl.q4p) - v(xl.q4n)
-let m5_read = v(xl.xm5.sk) - v(xl.xm5.tail)
-let m5_gate = v(xl.xm5.dpg) - v(xl.xm5.dng)
+let m5_read = v(xl.xm5_sk) - v(xl.xm5_tail)
+let m5_gate = v(xl.xm5_dpg) - v(xl.xm5_dng)
 let m5_out = v(xl.m5p) - v(xl.m5n)
-let s5_read = v(xl.xs5.sk) - v(xl.xs5.tail)
-let s5_gate = v(xl.xs5.dpg) - v(xl.xs5.dng)
+let s5_read = v(xl.xs5_sk) - v(xl.xs5_tail)
+let s5_gate = v(xl.xs5_dpg) - v(xl.xs5_dng)
 let s5_out = v(xl.q5p) - v(xl.q5n)
-let m6_read = v(xl.xm6.sk) - v(xl.xm6.tail)
-let m6_gate = v(xl.xm6.dpg) - v(xl.xm6.dng)
+let m6_read = v(xl.xm6_sk) - v(xl.xm6_tail)
+let m6_gate = v(xl.xm6_dpg) - v(xl.xm6_dng)
 let m6_out = v(xl.m6p) - v(xl.m6n)
-let s6_read = v(xl.xs6.sk) - v(xl.xs6.tail)
-let s6_gate = v(xl.xs6.dpg) - v(xl.xs6.dng)
+let s6_read = v(xl.xs6_sk) - v(xl.xs6_tail)
+let s6_gate = v(xl.xs6_dpg) - v(xl.xs6_dng)
 let s6_out = v(xl.q6p) - v(xl.q6n)
-let m7_read = v(xl.xm7.sk) - v(xl.xm7.tail)
-let m7_gate = v(xl.xm7.dpg) - v(xl.xm7.dng)
+let m7_read = v(xl.xm7_sk) - v(xl.xm7_tail)
+let m7_gate = v(xl.xm7_dpg) - v(xl.xm7_dng)
 let m7_out = v(xl.m7p) - v(xl.m7n)
-let s7_read = v(xl.xs7.sk) - v(xl.xs7.tail)
-let s7_gate = v(xl.xs7.dpg) - v(xl.xs7.dng)
+let s7_read = v(xl.xs7_sk) - v(xl.xs7_tail)
+let s7_gate = v(xl.xs7_dpg) - v(xl.xs7_dng)
 let s7_out = v(xl.q7p) - v(xl.q7n)
-let m8_read = v(xl.xm8.sk) - v(xl.xm8.tail)
-let m8_gate = v(xl.xm8.dpg) - v(xl.xm8.dng)
+let m8_read = v(xl.xm8_sk) - v(xl.xm8_tail)
+let m8_gate = v(xl.xm8_dpg) - v(xl.xm8_dng)
 let m8_out = v(xl.m8p) - v(xl.m8n)
-let s8_read = v(xl.xs8.sk) - v(xl.xs8.tail)
-let s8_gate = v(xl.xs8.dpg) - v(xl.xs8.dng)
+let s8_read = v(xl.xs8_sk) - v(xl.xs8_tail)
+let s8_gate = v(xl.xs8_dpg) - v(xl.xs8_dng)
 let s8_out = v(xl.q8p) - v(xl.q8n)
-let m9_read = v(xl.xm9.sk) - v(xl.xm9.tail)
-let m9_gate = v(xl.xm9.dpg) - v(xl.xm9.dng)
+let m9_read = v(xl.xm9_sk) - v(xl.xm9_tail)
+let m9_gate = v(xl.xm9_dpg) - v(xl.xm9_dng)
 let m9_out = v(xl.m9p) - v(xl.m9n)
-let s9_read = v(xl.xs9.sk) - v(xl.xs9.tail)
-let s9_gate = v(xl.xs9.dpg) - v(xl.xs9.dng)
+let s9_read = v(xl.xs9_sk) - v(xl.xs9_tail)
+let s9_gate = v(xl.xs9_dpg) - v(xl.xs9_dng)
 let s9_out = v(xl.q9p) - v(xl.q9n)
-let m10_read = v(xl.xm10.sk) - v(xl.xm10.tail)
-let m10_gate = v(xl.xm10.dpg) - v(xl.xm10.dng)
+let m10_read = v(xl.xm10_sk) - v(xl.xm10_tail)
+let m10_gate = v(xl.xm10_dpg) - v(xl.xm10_dng)
 let m10_out = v(xl.m10p) - v(xl.m10n)
-let s10_read = v(xl.xs10.sk) - v(xl.xs10.tail)
-let s10_gate = v(xl.xs10.dpg) - v(xl.xs10.dng)
+let s10_read = v(xl.xs10_sk) - v(xl.xs10_tail)
+let s10_gate = v(xl.xs10_dpg) - v(xl.xs10_dng)
 let s10_out = v(qp) - v(qn)
 set wr_singlescale
 set wr_vecnames

@@ -3,7 +3,7 @@ MAIZE skew bench: dead time between master and slave read windows
 .param rate={chip_rate}
 .param rate_scale={chip_rate < 300 ? 0.25 : 1}
 .param per={1u/rate}
-.param tstep={per/400}
+.param tstep={per/200}
 * the record starts after four time constants of the clock coupling
 .param tsettle=60n
 .param tstop={tsettle+20*per}
