@@ -100,3 +100,135 @@ built yet names the part that will carry it; that part is on the pending list (s
      - Any new request drops ready at once, keeps RST high, sets RATE and restarts the full wait;
        ready answers the latest request only.
      - Not built yet: maize_ctrl's bench with requests in every state (pending).
+
+Review of the first whole circuit and of the floorplan
+------------------------------------------------------
+
+The first whole circuit was read again against the specification and the plan, with its benches rerun
+and its measurements fed planted records (D1 to D19), and the floorplan budgets and the directions of
+those repairs were read once more by hand (F1 to F5). Figures below name their run. "Schematic" means
+the register as schematic latches with the floorplan's wire estimates, "extracted" means the drawn
+register from Magic's capacitance extraction with the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D10
+     - Every latch loses about half its held level when its read side opens, hidden at PNP-PNN by the
+       buffer's limiting.
+     - costs margin
+     - Printed as race.dip_pct, the largest loss of a held level over every latch of the register
+       (stage 3's master, with the reset pair's drains on its outputs, is the worst). The latch is not
+       changed: a bleed on the read pair's source gives back threshold shift. At the crossed corner
+       ff, 85 C, 1.62 V the last slave's dip reached the buffer output (BUFFER_FIX).
+     - Race bench (maize_lfsr configuration); crossed corners (doc/corners.md).
+   * - D11
+     - The race margin from a slave to the next master was 35 to 46 ps at ss_cold, 500 Mchip/s.
+     - blocks
+     - Bought in the data path: a 12 kohm res_high_po in front of each read gate of every latch. No
+       clock current or threshold shift is spent. On the schematic the least margin at 500 Mchip/s is
+       81 ps at ss_cold and 63 ps at ff_cold, 205 and 177 ps at 125 Mchip/s; on the extracted register
+       it is 127 ps at ff_cold, 500 Mchip/s. Design failure note "Race margin short at ff_cold with a
+       6 kohm gate resistor".
+     - Own row race_margin (at least 50 ps, ss_cold and ff_cold, 500 Mchip/s, extracted register).
+   * - D12
+     - The XOR's followers needed isolated p-wells that nothing drew, and the XOR tail reached 0.145 V
+       at ss_cold.
+     - blocks
+     - The followers are gone. B drives the lower pair straight from latch levels, so the on device
+       sits in triode as a switch and the tail keeps 0.58 V at ss_cold (0.15 V before); the B path is
+       45 ps (132 ps before). No deep n-well is drawn, and two follower currents are saved.
+     - Operating-point columns of the chip bench (op_xor_tail_min_v); chip bench at every corner.
+   * - D13
+     - The clock-level replica VCKH sat 45 to 75 mV below the real CK high.
+     - costs margin
+     - Not changed. VCKH is vckm plus the replica current through R_H, while CK high is vckm plus the
+       clock's amplitude at CK, which follows the clock net's load through the 1 pF coupling divider.
+       With the floorplan's load (about 0.4 pF a net) VCKH now sits 33 mV above CK high at tt and 27 mV
+       at ss_cold, 500 Mchip/s (chip bench, extracted, op_vckh_v against op_ck_high_v), so no fixed
+       offset tracks it. Sensing the CK level needs a peak detector and an amplifier, which we leave
+       for the next revision of maize_clkin; the loop still holds the latch swing, as the start-up
+       bench's latch swing figures show.
+     - Start-up bench (latch read and hold swing against 0.2*VDD); chip bench swing at every corner.
+   * - D14
+     - The single-ended reset OR was half a swing from its reference, and RSP-RSN rose to 44% of the
+       swing at CK up in a mismatch sample.
+     - blocks
+     - The OR and its re-latch are one maize_latch_rst: it reads f1 in the slave phase and its set pair,
+       driven by f2, forces it high, as stage 3's master does. It is differential and single-level, with
+       no reference divider.
+     - Reset bench (own rows reset_start and reset_sweep); mismatch_64.
+   * - D15
+     - The modulator tail was 88 fingers from one diode finger, 4.4 mA against the 4 mA commented, with
+       about 5% spread a sample.
+     - costs margin
+     - Four diode fingers at 50 uA each, drawn as separate instances, mirror 1:20 into 80 tail fingers
+       (4.0 mA). The modulator falls by 0.4 mA and the bias core rises by 0.15 mA.
+     - Carrier phase rows (12 samples a corner); power rows.
+   * - D16
+     - Wire estimates assumed a 15 um latch pitch, and several nets carried none.
+     - costs margin
+     - The register is drawn and extracted. The nets between undrawn blocks carry estimates from a
+       floorplan in maize_top (doc/wire_estimates.md), the clock runs outside the register 60 fF a net.
+     - Chip bench at every corner, extracted register.
+   * - D17
+     - The benches' 40 ps step draws a clock edge from six points.
+     - minor
+     - At ss_cold, 500 Mchip/s, on the schematic: spike 2.43% at 10 ps against 2.10% at 40 ps, so the
+       chip bench reads spikes about 0.3 points low; dead time 60.7 ps at 10 ps, 60.8 ps at 5 ps and
+       62.8 ps at 40 ps; race margin 81.4 ps at 10 ps against 84.3 ps at 40 ps. The race bench runs at
+       10 ps and the skew bench at a period over 200 (10 ps at 500 Mchip/s); the chip bench keeps 40 ps
+       for CI's time, and its spike limit keeps the 0.3 points in hand.
+     - Single runs recorded here (scratch copies of the decks with the step changed).
+   * - D18
+     - CI took 38.8 min of wall time and 291 CPU-min.
+     - costs margin
+     - KLU for every transient deck (the chip deck 1.85 times faster on the extraction), the skew
+       bench at half its points, the drawn register with fewer, wider fingers where nothing is matched
+       (492 MOSFETs in the extraction instead of 861). CI_FIGURES
+     - README, run times of the final CI run.
+   * - D19
+     - make chip met every tt row and still ended in make's Error 1, so the plot was never drawn.
+     - minor
+     - signoff sim judges every chip row on the run it is given, so power_125 prints as missed on a
+       500 Mchip/s run, and it has no option to judge one row. make chip now draws the plot whatever
+       signoff sim returns, and signoff's printed row lines are the verdict; the project does not parse
+       them.
+     - make chip on a clean clone.
+   * - F1
+     - Rails sized for current density starve the far latches through ground drop.
+     - blocks
+     - met4 straps (VSS 15.4 um, VDD 8.8 um) fed at the middle of each row through met3 bridges. By hand
+       the VSS drop from the port to any tail is at most 0.92 mV at tt and 1.12 mV at 1.98 V. The rails
+       bench adds those resistances as ladders under schematic latches.
+     - make rails (ss_cold, both rates, 128 chips), recorded in doc/corners.md.
+   * - F2
+     - Halving the clock edges or a larger R_skew would spend power or headroom that is not there.
+     - blocks
+     - The race margin came from the data path (D11). The repairs' current, against the first circuit's
+       30.9 mW: XOR followers out (-0.2 mA at 500 Mchip/s), the reset OR as a latch with a set pair
+       (+0.13 mA), the modulator 0.4 mA lower and the bias core 0.15 mA higher. The chip bench gives
+       30.6 mW at tt, 500 Mchip/s, on the extracted register.
+     - Rows power_500 and power_125.
+   * - F3
+     - A bleed on the read pair's source gives away race margin and threshold shift.
+     - costs margin
+     - No bleed. The dip is printed (D10) and the skewed threshold is unchanged.
+     - Race bench dip_pct; skew bench dead time.
+   * - F4
+     - The clock nets carry 0.33 to 0.46 pF, not 0.15 to 0.25 pF, and part of them was simulated nowhere.
+     - costs margin
+     - The spine and the feed are drawn inside maize_lfsr (about 140 fF of wiring a net in the
+       extraction, 34 fF of it between CK and CKB); the runs outside it keep 60 fF a net in maize_top.
+     - Chip bench, extracted register; skew bench with 210 fF a clock net.
+   * - F5
+     - A fully differential OR would bring back the XOR's headroom problem.
+     - blocks
+     - The OR stays single-level: a latch with a set pair (D14).
+     - Reset bench.

@@ -18,10 +18,12 @@ XRBN3 MN2 VDD VSS sky130_fd_pr__res_high_po w=2.85 l=1
 XSP MP RSWB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=15
 XSN MN RSWB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=15
 
-* input pair, 1.6 mA at 0.15 V overdrive so the latch swing switches it fully
-* 26 to 47 fF on each input, the most at balance
-XIP YN AP CS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XIN YP AN CS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* input pair, 1.6 mA at about 0.1 V overdrive
+* W=80 switches fully on half the latch swing, so the last slave's dip when its read side opens does
+* not reach PNP-PNN (6.5% of the swing with W=40 at ff, 85 C, 1.62 V; 3.7% with W=80). Its 50 to
+* 90 fF on each input also softens that dip on Q10.
+XIP YN AP CS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XIN YP AN CS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * carrier ripple filter, 60 fF
 * The upper quad couples a 4.9 GHz ripple from its common sources back onto
