@@ -18,12 +18,26 @@ XRBN3 MN2 VDD VSS sky130_fd_pr__res_high_po w=2.85 l=1
 XSP MP RSWB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=15
 XSN MN RSWB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=15
 
-* input pair, 1.6 mA at about 0.1 V overdrive
-* W=80 switches fully on half the latch swing, so the last slave's dip when its read side opens does
-* not reach PNP-PNN (6.5% of the swing with W=40 at ff, 85 C, 1.62 V; 3.7% with W=80). Its 50 to
-* 90 fF on each input also softens that dip on Q10.
-XIP YN AP CS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XIN YP AN CS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* first stage at latch level
+* A latch-sized stage between Q10 and the wide pair below. Q10 then carries one W=10 pair, so the
+* last slave settles inside its read phase, and two limiting stages keep its read-side dip off
+* PNP-PNN (6.5% of the swing with the wide pair on Q10 at ff, 85 C, 1.62 V).
+XPP BN AP BS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPN BP AN BS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* a latch tail, 0.25 mA at 500 Mchip/s
+XPT BS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* the latch's loads and rate switches, so the first stage swings as a latch does
+XPRP3 VDD BPM VSS sky130_fd_pr__res_high_po w=1.41 l=15.45
+XPRP1 BPM BP VSS sky130_fd_pr__res_high_po w=1.41 l=4.35
+XPRN3 VDD BNM VSS sky130_fd_pr__res_high_po w=1.41 l=15.45
+XPRN1 BNM BN VSS sky130_fd_pr__res_high_po w=1.41 l=4.35
+XPSP BPM RSWB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPSN BNM RSWB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* output pair, 1.6 mA at 0.15 V overdrive so the latch swing switches it fully
+* 26 to 47 fF on each input, the most at balance
+XIP YN BP CS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XIN YP BN CS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * carrier ripple filter, 60 fF
 * The upper quad couples a 4.9 GHz ripple from its common sources back onto

@@ -47,8 +47,10 @@ XRBN vckm CKB VSS sky130_fd_pr__res_high_po w=0.35 l=20.5
 XMRT rb VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 XMRD rb rb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRM VCKH rb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRH3 VCKH hm VSS sky130_fd_pr__res_high_po w=0.35 l=50.7
-XRH1 hm vckm VSS sky130_fd_pr__res_high_po w=0.35 l=16.25
+* R_H is sized for the clock's amplitude at CK under the drawn register's load (about 0.4 pF a net
+* through the 1 pF coupling), not for half of stage two's swing: 15% shorter puts VCKH on CK high
+XRH3 VCKH hm VSS sky130_fd_pr__res_high_po w=0.35 l=43.1
+XRH1 hm vckm VSS sky130_fd_pr__res_high_po w=0.35 l=13.8
 * the node sits near 1.3 V, where only a pfet switches
 XMSH VCKH RSWB hm VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRC vckm vckm rt VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

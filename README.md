@@ -63,12 +63,15 @@ stands in signoff/pending with its reason.
 | View or check | State |
 |---|---|
 | Schematic (spice/, one block a file) | every block as transistors |
-| Schematic simulation | chip, phase, loop, startup, skew and reset benches |
-| Layout of maize_lfsr | not drawn yet |
-| DRC, LVS, extraction, extracted simulation | not run yet (no layout) |
+| Layout of maize_lfsr | drawn, 302 x 130 um |
+| DRC (the kit's KLayout deck and Magic's full rules) | clean |
+| LVS (Magic and netgen) | match, 376 devices and 11 ports |
+| Extraction | capacitance only, about 3.2 pF of wiring |
+| Extracted simulation | every chip, race and reset bench runs the extracted register |
+| Schematic simulation | bias, clkin, rstin, buffer and modulator |
 | Model (chip-error probability, spectrum, residual carrier) | not built yet |
 | Control logic maize_ctrl and its flow | not built yet |
-| Planted faults | not built yet |
+| Planted faults | layout (lvtn off the read and hold pairs) and circuit (OTA inputs swapped); the model's and the logic's are not built yet |
 | Datasheet | not written yet |
 
 ## Blocks
@@ -77,17 +80,32 @@ stands in signoff/pending with its reason.
 |---|---|
 | maize_bias | IREF mirrors, replica-bias loop (VBN), VBM and VBL, RATE buffers |
 | maize_clkin | two CML stages, followers, MIM coupling onto a replica-set clock level (VCKH) |
-| maize_rstin | RST to CML, retiming flip-flop, a second flip-flop ORed into RSP, the OR re-latched |
-| maize_latch | skewed-threshold CML latch; loads and R_skew switched with RATE |
+| maize_rstin | RST to CML, retiming flip-flop, a second flip-flop ORed in by a latch with a set pair |
+| maize_latch | skewed-threshold CML latch, 12 kohm gate resistors in front of the read pair; loads and R_skew switched with RATE |
 | maize_latch_rst | stage-3 master with the reset pair |
-| maize_xor | two-level CML XOR, lower input through isolated-well followers |
-| maize_lfsr | ten flip-flops, D1 = Q3 xor Q10, estimated wire loads |
-| maize_buf | CML buffer to the modulator, 1.25 times the latch swing |
-| maize_mod | Gilbert cell, 4 mA fixed, 100 ohm differential load |
+| maize_xor | two-level CML XOR, lower pair driven straight from latch levels |
+| maize_lfsr | ten flip-flops, D1 = Q3 xor Q10; drawn (layout/maize_lfsr.py) and simulated from its extraction |
+| maize_buf | a latch-level stage, then the output pair at 1.25 times the latch swing |
+| maize_mod | Gilbert cell, 4.0 mA fixed, 100 ohm differential load |
 
 The latch swing is held at 0.2*VDD by the replica loop, so every tail follows VBN. At 1.8 V and
 500 Mchip/s that is 0.36 V over R0 = 1.28 kohm, about 0.28 mA a latch, and a quarter of that at
 125 Mchip/s, where every load is four times larger. The modulator and the bias core do not follow the rate.
+
+The gate resistors delay each latch's data by a few tens of ps, so a latch has closed before the
+latch in front of it changes its input. This buys the race margin without faster clock edges or a
+larger threshold shift, which would cost power or the tail's last headroom at ss_cold.
+
+## Layout
+
+layout/maize_lfsr.py draws the register with klayout.db: one latch cell placed nineteen times, stage
+3's master with its reset pair, and the XOR, in two folded rows of 26 um latches with the clock spine
+on met4 in the channel between them, fed at the middle. Read, hold and clock pairs are common-centroid
+(ABBA) with end dummies, and matched resistors are equal stripes side by side. The VSS and VDD straps
+are met4, fed at the middle of each row, so the ground drop from the port to any tail stays under
+1.2 mV. The block is 302 by 130 um.
+
+![maize_lfsr](doc/maize_lfsr_layout.png)
 
 ## Ports
 
@@ -105,16 +123,23 @@ The latch swing is held at 0.2*VDD by the replica loop, so every tail follows VB
 
 The project needs `signoff`, the project's sign-off tool, on PATH. Its last line is the verdict:
 only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the
-pending list. It also needs ngspice (45 was used), the SKY130 kit under $PDK_ROOT (sky130A), GNU make
-and Python 3 with numpy, scipy, matplotlib and pytest.
+pending list. It also needs ngspice (45 was used), the SKY130 kit under $PDK_ROOT (sky130A), KLayout's
+Python module (klayout.db), GNU make and Python 3 with numpy, scipy, matplotlib and pytest.
 
 ```
-make chip    # the main job: chip bench at tt, 500 Mchip/s, 128 chips, and build/chip_tt.png
-make test    # the tests: pytest, then signoff run signoff/maize.toml, whole
+make chip     # the main job: chip bench at tt, 500 Mchip/s, 128 chips, and build/chip_tt.png
+make test     # the tests: pytest, the layout, then signoff run on both configurations
 ```
 
-`make oppoints` rewrites the operating-point table in doc/operating_points.md from short chip runs
-at ss_cold and ff_cold.
+`make layout` draws build/gds/maize_lfsr.gds. signoff/maize_lfsr.toml judges the drawn register
+(DRC, LVS, extraction, the race margin), and signoff/maize.toml judges the whole IP with that
+extraction in place of the register's schematic. `make chip` draws its plot whatever signoff sim
+returns, because signoff sim judges every chip row on the run it is given (power_125 prints as missed
+on a 500 Mchip/s run); the row lines it prints are the verdict.
+
+Longer runs are make targets outside CI: `make crossed` runs one short bench a block at the crossed
+corners (doc/corners.md), `make rails` runs the chip bench with the register's rail resistance at
+ss_cold, and `make oppoints` rewrites the operating-point table in doc/operating_points.md.
 
 Run times, on this project's 8-core machine, from the same CI run: ngspice reported 244 s for one
 500 Mchip/s chip run (tt, 128 chips, schematic, one thread), and 967 s and 1188 s for the 125
@@ -129,7 +154,9 @@ the 125 Mchip/s chip runs are the longest chain.
 |---|---|
 | spice/ | one block a file, and maize_top.spice |
 | benches/ | ngspice decks, one a bench |
+| layout/ | maize_lfsr.py (the drawn register) and the script that draws its PNG |
 | maize/ | reference, waveform reader, measurements, plots |
-| tests/ | pytest; tests/cases/ holds inputs the project writes |
-| signoff/ | maize.toml, the locked limits it includes, and pending |
-| doc/ | design review, operating points, design failure notes |
+| tests/ | pytest; tests/cases/ holds inputs the project writes; tests/faults/ the planted faults |
+| signoff/ | maize.toml, maize_lfsr.toml, the locked limits and pending |
+| sweeps/ | the crossed-corner configuration run by `make crossed` |
+| doc/ | design review, corners, operating points, wire estimates, design failure notes |
