@@ -14,7 +14,7 @@ CHIP_RUN = build/chip_tt
 # it returns; the row lines it prints are the verdict, and `make test` is the sign-off.
 chip: layout
 	-$(SIGNOFF) sim $(CONFIG) chip --corner tt --at chip_rate=500 --at chips=128 --at vdd=1.8 \
-		--samples 0 -j 1 --out $(CHIP_RUN)
+		--at temp=27 --samples 0 -j 1 --out $(CHIP_RUN)
 	$(PYTHON) -m maize.plot $$(ls $(CHIP_RUN)/spec/chip/*/chip.dat | head -n 1) build/chip_tt.png \
 		--title "MAIZE chip bench, tt, 500 Mchip/s"
 
@@ -42,10 +42,10 @@ clean:
 OP_RUNS = build/op_ss_cold_500 build/op_ss_cold_125 build/op_ff_cold_500 build/op_ff_cold_125
 oppoints: layout
 	rm -rf $(OP_RUNS)
-	-$(SIGNOFF) sim $(CONFIG) chip --corner ss_cold --at chip_rate=500 --at chips=16 --at vdd=1.62 --samples 0 -j 1 --out build/op_ss_cold_500
-	-$(SIGNOFF) sim $(CONFIG) chip --corner ss_cold --at chip_rate=125 --at chips=16 --at vdd=1.62 --samples 0 -j 1 --out build/op_ss_cold_125
-	-$(SIGNOFF) sim $(CONFIG) chip --corner ff_cold --at chip_rate=500 --at chips=16 --at vdd=1.98 --samples 0 -j 1 --out build/op_ff_cold_500
-	-$(SIGNOFF) sim $(CONFIG) chip --corner ff_cold --at chip_rate=125 --at chips=16 --at vdd=1.98 --samples 0 -j 1 --out build/op_ff_cold_125
+	-$(SIGNOFF) sim $(CONFIG) chip --corner ss_cold --at chip_rate=500 --at chips=16 --at vdd=1.62 --at temp=-40 --samples 0 -j 1 --out build/op_ss_cold_500
+	-$(SIGNOFF) sim $(CONFIG) chip --corner ss_cold --at chip_rate=125 --at chips=16 --at vdd=1.62 --at temp=-40 --samples 0 -j 1 --out build/op_ss_cold_125
+	-$(SIGNOFF) sim $(CONFIG) chip --corner ff_cold --at chip_rate=500 --at chips=16 --at vdd=1.98 --at temp=-40 --samples 0 -j 1 --out build/op_ff_cold_500
+	-$(SIGNOFF) sim $(CONFIG) chip --corner ff_cold --at chip_rate=125 --at chips=16 --at vdd=1.98 --at temp=-40 --samples 0 -j 1 --out build/op_ff_cold_125
 	$(PYTHON) -m maize.optable doc/operating_points.md $(OP_RUNS)
 
 # crossed corners, one short bench a block, outside CI; the results go into doc/corners.md
@@ -60,4 +60,4 @@ crossed: layout
 # chip bench with the register's hand-computed rail resistance, ss_cold, both rates, outside CI
 rails: layout
 	-$(SIGNOFF) sim $(CONFIG) rails --corner ss_cold --at chip_rate=125,500 --at chips=128 --at vdd=1.62 \
-		--samples 0 -j 2 --out build/rails
+		--at temp=-40 --samples 0 -j 2 --out build/rails

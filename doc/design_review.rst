@@ -126,7 +126,10 @@ register from Magic's capacitance extraction with the other blocks as schematics
      - Printed as race.dip_pct, the largest loss of a held level over every latch of the register
        (stage 3's master, with the reset pair's drains on its outputs, is the worst). The latch is not
        changed: a bleed on the read pair's source gives back threshold shift. At the crossed corner
-       ff, 85 C, 1.62 V the last slave's dip reached the buffer output (BUFFER_FIX).
+       ff, 85 C, 1.62 V the last slave's dip reached the buffer output as a 6.5% spike. The buffer now
+       starts with a latch-level stage, so two limiting stages stand between Q10 and PNP-PNN and Q10
+       carries one W=10 pair: 2.4% there (24 chips, extracted). Design failure note "Clock-edge spike
+       at ff, 85 C, 1.62 V".
      - Race bench (maize_lfsr configuration); crossed corners (doc/corners.md).
    * - D11
      - The race margin from a slave to the next master was 35 to 46 ps at ss_cold, 500 Mchip/s.
@@ -148,14 +151,16 @@ register from Magic's capacitance extraction with the other blocks as schematics
    * - D13
      - The clock-level replica VCKH sat 45 to 75 mV below the real CK high.
      - costs margin
-     - Not changed. VCKH is vckm plus the replica current through R_H, while CK high is vckm plus the
-       clock's amplitude at CK, which follows the clock net's load through the 1 pF coupling divider.
-       With the floorplan's load (about 0.4 pF a net) VCKH now sits 33 mV above CK high at tt and 27 mV
-       at ss_cold, 500 Mchip/s (chip bench, extracted, op_vckh_v against op_ck_high_v), so no fixed
-       offset tracks it. Sensing the CK level needs a peak detector and an amplifier, which we leave
-       for the next revision of maize_clkin; the loop still holds the latch swing, as the start-up
-       bench's latch swing figures show.
-     - Start-up bench (latch read and hold swing against 0.2*VDD); chip bench swing at every corner.
+     - VCKH is vckm plus the replica current through R_H, while CK high is vckm plus the clock's
+       amplitude at CK, which follows the clock net's load through the 1 pF coupling divider. With the
+       floorplan's load (about 0.4 pF a net) VCKH had moved to 33 mV above CK high at tt, and the start-up
+       bench, now judging the latches, found the read-phase swing 6% low at ss_cold, 500 Mchip/s. R_H is
+       now sized for the amplitude under the drawn load (15% shorter): VCKH sits 10 mV above CK high at
+       tt and 22 mV at ff, 85 C, 1.62 V, and the latches' read swing is within 1.8% of 0.2*VDD at ss_cold.
+       It still does not track a different load; sensing the CK level needs a peak detector and an
+       amplifier, left for a later revision of maize_clkin.
+     - Start-up bench (startup, latch read and hold swing against 0.2*VDD at every corner); chip bench
+       op_vckh_v against op_ck_high_v.
    * - D14
      - The single-ended reset OR was half a swing from its reference, and RSP-RSN rose to 44% of the
        swing at CK up in a mismatch sample.
