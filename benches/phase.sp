@@ -5,6 +5,8 @@ MAIZE carrier phase between code states
 .param tedge=50p
 .param tplus=14n
 .param tminus=22n
+.param tstop=30n
+.csparam tstop={tstop}
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -21,14 +23,30 @@ rckp ckp_source ckp 50
 rckn ckn_source ckn 50
 xbias vdd_bias 0 iref rate vckh vbn vbm vbl rsw rswb vbn maize_bias
 xclk vdd_bias 0 ckp ckn ck ckb vbn rsw rswb vckh maize_clkin
-cck ck 0 300f
-cckb ckb 0 300f
-* the rest of the IP's L=0.5 tails on VBN, 1445 um
-xtails tails vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=289 ad=1.45 as=1.45 pd=10.58 ps=10.58
-vtails tails 0 0.25
-cvbn_wire vbn 0 1p
-crsw rsw 0 1.5p
-crswb rswb 0 1.5p
+
+* the rest of the IP on VBN, CK, CKB, RSW and RSWB, lumped
+* From the netlists: 25 latches (20 in the register, 5 in rstin) give 250 tail fingers under one
+* clock device of W=10 on each of CK and CKB a latch, with the devices' drains on VDD in place of the
+* read and hold pairs, so the tails sit at a latch tail's level and clkin drives every clock gate.
+* Each latch also has an R_skew switch on RSW and two load switches on RSWB.
+xtails held_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=250 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcks vdd ck held_tail 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xckbs vdd ckb held_tail 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrsws held_tail rsw held_tail 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The two reset pairs (stage 3, rstin's OR), the XOR and rstin's input pair add 50 fingers, under
+* pairs whose on side sits at the CML high level, VDD (W = 8 + 8 + 10 + 5). The XOR and the input
+* pair add two load switches each on RSWB.
+xgatetails gate_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=50 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xgates vdd vdd gate_tail 0 sky130_fd_pr__nfet_01v8_lvt w=31 l=0.15 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xrswbs vdd rswb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 m=54 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* wire loads, as in maize_top; the clock nets add the register's 150 fF spine
+cwire_vbn vbn 0 80f
+cwire_rsw rsw 0 80f
+cwire_rswb rswb 0 80f
+cwire_vckh vckh 0 20f
+cwire_ck ck 0 210f
+cwire_ckb ckb 0 210f
 
 * rate select
 vrate rate_source 0 {chip_rate < 300 ? 0 : vdd}
@@ -64,7 +82,8 @@ cpad_n rfn 0 200f
 
 .control
 save v(pnp) v(pnn) v(rfp) v(rfn) v(lop) v(lon) v(xmod.tail) v(xmod.gp) i(vsense_bias) i(vsense_buf) i(vsense_mod)
-tran 1p 30n 0 2p
+tran 1p $&tstop 0 2p
+print tstop > phase.stop
 
 * waveforms
 let pnp = v(pnp)

@@ -211,8 +211,10 @@ register from Magic's capacitance extraction with the other blocks as schematics
      - blocks
      - met4 straps (VSS 15.4 um, VDD 8.8 um) fed at the middle of each row through met3 bridges. By hand
        the VSS drop from the port to any tail is at most 0.92 mV at tt and 1.12 mV at 1.98 V. The rails
-       bench adds those resistances as ladders under schematic latches.
-     - make rails (ss_cold, both rates, 128 chips), recorded in doc/corners.md.
+       bench adds those resistances as ladders under schematic latches: at ss_cold, 128 chips, 0 chip
+       and RF chip errors at both rates, spike 2.42% (500 Mchip/s) and 2.05% (125 Mchip/s), the far
+       latches' VSS 0.83 mV and 0.24 mV above the port (make rails, 2026-12-20).
+     - make rails (ss_cold, both rates, 128 chips).
    * - F2
      - Halving the clock edges or a larger R_skew would spend power or headroom that is not there.
      - blocks

@@ -1,15 +1,15 @@
 """Phase bench measurement: carrier phase between the two code states, and feedthrough."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from maize import post
 from maize.measure import (MeasurementError, falling_crossings, referred_phasor, rising_crossings,
                            whole_periods)
-from maize.wavefile import WaveFileError, read
+from maize.wavefile import read
 
 COLUMNS = ["pnp", "pnn", "rfp", "rfn", "lop", "lon"]
 SETTLE_NS = 2.0
@@ -78,26 +78,14 @@ def main(argv=None):
     parser.add_argument("--guard", type=float, default=GUARD_NS,
                         help=f"ns left out before each change of code (default {GUARD_NS})")
     arguments = parser.parse_args(argv)
+    found = {"path": arguments.file}
 
-    path = arguments.file
-    try:
-        if path is None:
-            if "SIGNOFF_DIR" not in os.environ:
-                raise MeasurementError("not set: SIGNOFF_DIR (or give --file)")
-            path = Path(os.environ["SIGNOFF_DIR"]) / "phase.dat"
-        time, columns = read(path, COLUMNS)
-        figures = measure(time, columns, arguments.settle * 1e-9, arguments.guard * 1e-9)
-    except WaveFileError as error:
-        print(f"maize.phase: {error}", file=sys.stderr)
-        return 1
-    except MeasurementError as error:
-        where = "" if path is None else f"{path}: "
-        print(f"maize.phase: {where}{error}", file=sys.stderr)
-        return 1
+    def compute():
+        path, _ = post.settings("phase.dat", arguments.file)
+        found["path"] = path
+        return measure(*read(path, COLUMNS), arguments.settle * 1e-9, arguments.guard * 1e-9)
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run("maize.phase", compute, lambda: found["path"])
 
 
 if __name__ == "__main__":

@@ -1,19 +1,18 @@
 """Race bench measurement: race margin and read-side dip of the register's latches."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from maize import post
 from maize.measure import MeasurementError, falling_crossings, rising_crossings, window
-from maize.wavefile import WaveFileError, read
+from maize.wavefile import read
 
 STAGES = 10
 CLOSED_SHARE = 0.05
 PERIOD_TOLERANCE = 0.05
-RATE_VARIABLE = "SIGNOFF_CHIP_RATE"
 
 
 def latch_names():
@@ -139,37 +138,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m maize.race",
                                      description="Measure a race bench record (race.dat).")
     parser.add_argument("--file", type=Path, help="record to read (default: $SIGNOFF_DIR/race.dat)")
-    parser.add_argument("--chip-rate", type=float, help=f"Mchip/s (default: ${RATE_VARIABLE})")
+    parser.add_argument("--chip-rate", type=float, help=f"Mchip/s (default: ${post.RATE_VARIABLE})")
     arguments = parser.parse_args(argv)
+    found = {"path": arguments.file}
 
-    path = arguments.file
-    try:
-        if path is None:
-            if "SIGNOFF_DIR" not in os.environ:
-                raise MeasurementError("not set: SIGNOFF_DIR (or give --file)")
-            path = Path(os.environ["SIGNOFF_DIR"]) / "race.dat"
-        chip_rate = arguments.chip_rate
-        if chip_rate is None:
-            text = os.environ.get(RATE_VARIABLE)
-            if text is None:
-                raise MeasurementError(f"not set: {RATE_VARIABLE} (or give --chip-rate)")
-            try:
-                chip_rate = float(text)
-            except ValueError:
-                raise MeasurementError(f"{RATE_VARIABLE}={text!r} is not a number") from None
-        time, data = read(path, columns())
-        figures = measure(time, data, chip_rate)
-    except WaveFileError as error:
-        print(f"maize.race: {error}", file=sys.stderr)
-        return 1
-    except MeasurementError as error:
-        where = "" if path is None else f"{path}: "
-        print(f"maize.race: {where}{error}", file=sys.stderr)
-        return 1
+    def compute():
+        path, rate = post.settings("race.dat", arguments.file, arguments.chip_rate, needs_rate=True)
+        found["path"] = path
+        return measure(*read(path, columns()), rate)
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run("maize.race", compute, lambda: found["path"])
 
 
 if __name__ == "__main__":

@@ -1,20 +1,19 @@
 """Reset bench measurement: the register's state after the last reset edge, against the start state."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from maize import reference
+from maize import post, reference
 from maize.measure import MeasurementError, bench_clock
-from maize.wavefile import WaveFileError, read
+from maize.wavefile import read
 
 STAGE_COLUMNS = [f"q{stage}" for stage in range(1, reference.STAGES + 1)]
 COLUMNS = ["bclk", "ck", "ckb", "rsp", "rsn"] + STAGE_COLUMNS
 SAMPLE_DELAY = 0.75
-RATE_VARIABLE = "SIGNOFF_CHIP_RATE"
+RATE_VARIABLE = post.RATE_VARIABLE
 
 
 def clock_edges(time, columns, period):
@@ -67,43 +66,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m maize.reset",
                                      description="Measure a reset bench record (reset.dat).")
     parser.add_argument("--file", type=Path, help="record to read (default: $SIGNOFF_DIR/reset.dat)")
-    parser.add_argument("--chip-rate", type=float, help=f"Mchip/s (default: ${RATE_VARIABLE})")
+    parser.add_argument("--chip-rate", type=float, help=f"Mchip/s (default: ${post.RATE_VARIABLE})")
     arguments = parser.parse_args(argv)
+    found = {"path": arguments.file}
 
-    path = arguments.file
-    try:
-        missing = []
-        if path is None:
-            if "SIGNOFF_DIR" in os.environ:
-                path = Path(os.environ["SIGNOFF_DIR"]) / "reset.dat"
-            else:
-                missing.append("SIGNOFF_DIR")
-        chip_rate = arguments.chip_rate
-        if chip_rate is None:
-            text = os.environ.get(RATE_VARIABLE)
-            if text is None:
-                missing.append(RATE_VARIABLE)
-            else:
-                try:
-                    chip_rate = float(text)
-                except ValueError:
-                    raise MeasurementError(f"{RATE_VARIABLE}={text!r} is not a float") from None
-        if missing:
-            raise MeasurementError("not set: " + ", ".join(missing) + " (or give --file, --chip-rate)")
+    def compute():
+        path, rate = post.settings("reset.dat", arguments.file, arguments.chip_rate, needs_rate=True)
+        found["path"] = path
+        return measure(*read(path, COLUMNS), rate)
 
-        time, columns = read(path, COLUMNS)
-        figures = measure(time, columns, chip_rate)
-    except WaveFileError as error:
-        print(f"maize.reset: {error}", file=sys.stderr)
-        return 1
-    except MeasurementError as error:
-        where = "" if path is None else f"{path}: "
-        print(f"maize.reset: {where}{error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    return 0
+    return post.run("maize.reset", compute, lambda: found["path"])
 
 
 if __name__ == "__main__":

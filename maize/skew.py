@@ -1,14 +1,14 @@
 """Skew bench measurement: dead time between the master's and the slave's read windows."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from maize import post
 from maize.measure import MeasurementError, falling_crossings, rising_crossings, window
-from maize.wavefile import WaveFileError, read
+from maize.wavefile import read
 
 COLUMNS = ["ck", "ckb", "master", "slave"]
 READ_SHARE = 0.5
@@ -75,26 +75,14 @@ def main(argv=None):
                                      description="Measure a skew bench record (skew.dat).")
     parser.add_argument("--file", type=Path, help="record to read (default: $SIGNOFF_DIR/skew.dat)")
     arguments = parser.parse_args(argv)
+    found = {"path": arguments.file}
 
-    path = arguments.file
-    try:
-        if path is None:
-            if "SIGNOFF_DIR" not in os.environ:
-                raise MeasurementError("not set: SIGNOFF_DIR (or give --file)")
-            path = Path(os.environ["SIGNOFF_DIR"]) / "skew.dat"
-        time, columns = read(path, COLUMNS)
-        figures = measure(time, columns)
-    except WaveFileError as error:
-        print(f"maize.skew: {error}", file=sys.stderr)
-        return 1
-    except MeasurementError as error:
-        where = "" if path is None else f"{path}: "
-        print(f"maize.skew: {where}{error}", file=sys.stderr)
-        return 1
+    def compute():
+        path, _ = post.settings("skew.dat", arguments.file)
+        found["path"] = path
+        return measure(*read(path, COLUMNS))
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run("maize.skew", compute, lambda: found["path"])
 
 
 if __name__ == "__main__":
