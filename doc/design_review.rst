@@ -119,6 +119,71 @@ register from Magic's capacitance extraction with the other blocks as schematics
      - Severity
      - Fix
      - Covered by
+   * - D1
+     - The loop and start-up benches copied VCKH onto the latch's clock with E-sources and loaded VBN
+       with 343 tail fingers pinned at 0.25 V.
+     - blocks
+     - The loop bench wires the IP as maize_top does, with the replica gate brought out: VBN carries
+       the real clkin, rstin, register, buffer and modulator, and the only break is the L/C injection.
+       The start-up bench clocks a master-slave pair from clkin itself and drives the code buffer from
+       the slave; the other 23 latches and the gated tails are kit devices under real clock devices,
+       counted from the netlists, with their drains on real nodes.
+     - loop_stability (45 deg at least): 49.0 to 79.9 deg, least at ff_cold, 125 Mchip/s; startup.
+   * - D2
+     - A loop with its sign reversed read 269 deg and passed.
+     - blocks
+     - The loop bench prints the loop gain's phase at 10 Hz, wrapped into (-180, 180], as its own row
+       loop_sign (within 30 deg of 0), and the margin is 180 deg less the largest wrapped phase where
+       the loop still has gain. The planted fault loop_sign swaps the OTA's inputs in maize_bias.
+     - Own row loop_sign; the fault fails loop_stability (6.0 deg at tt, 500 Mchip/s) and loop_sign
+       (174 deg), in `signoff run` (faults).
+   * - D3
+     - The start-up row judged the replica alone.
+     - blocks
+     - settle_us is the later of the replica entering the 5% band of 0.2*VDD and both latches' read
+       and hold swings staying in it for a whole final period, sampled before every clock edge; a
+       swing that never settles prints the run's length, which fails. Found the read-phase swing 6%
+       low at ss_cold (design failure note "Read-phase swing 6% low at ss_cold").
+     - startup (5 us at most): 1.28 to 1.69 us at every corner and rate.
+   * - D4
+     - Chips were timed on the circuit's own clock, so a swallowed internal edge read as 0 errors.
+     - blocks
+     - Chip n is placed on the bench clock's edge n0+n with the fixed latency; every internal edge
+       interval and every internal edge's delay from its bench edge must lie within 5% of the period,
+       and the edge counts must agree. The same in the reset measurement.
+     - pytest: swallowed, extra and stopped edges, a drifting clock, a half-rate clock, in
+       tests/test_chips.py and tests/test_reset.py.
+   * - D5
+     - An RF output of 3 uV still gave 0 RF chip errors.
+     - blocks
+     - A chip whose demodulated projection is under 50 mV counts as an error (the least real chip is
+       about 170 mV, the carrier feedthrough under 0.1 mV).
+     - pytest: 3 uV and 40 mV give all chips wrong, one weak chip placed first and last.
+   * - D6
+     - A 30% spike away from zero between equal chips read 0%.
+     - blocks
+     - Windows between equal chips take the larger of the spike toward zero and away from it.
+     - pytest: planted spikes both ways and unequal spikes in both orders.
+   * - D7
+     - A record cut inside its last number, or a phase record cut at 19 of 30 ns, was read.
+     - blocks
+     - Every row must end with its newline, and every record must reach the stop time that its deck
+       writes beside it (NAME.stop); a missing or garbled stop file fails.
+     - pytest: tests/cases/cut_in_number.dat, a phase record cut at 19 and 29.9 ns.
+   * - D8
+     - The reset bench placed the RST edges on the CK edge at the pin and may never hit the retiming
+       latch's aperture.
+     - blocks
+     - Both RST edges move together by a release phase, so RST stays high exactly ten periods, and the
+       own row reset_sweep takes eight phases over one period at ss_cold and ff_cold, both rates. The
+       phases are 250 ps apart at 500 Mchip/s, so they bracket the aperture without proving that a
+       run lands in it.
+     - Own row reset_sweep (0 stages off), with reset_start kept.
+   * - D9
+     - carrier_phase ran at 500 Mchip/s only.
+     - minor
+     - Own row carrier_phase_125, twelve samples at every corner.
+     - Own row carrier_phase_125 (175 to 185 deg).
    * - D10
      - Every latch loses about half its held level when its read side opens, hidden at PNP-PNN by the
        buffer's limiting.

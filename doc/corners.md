@@ -20,8 +20,16 @@ At ff_hot_low the code buffer's output showed a clock-edge spike of 6.5% of the 
 limit, with no chip error. The last slave's read-side dip reached PNP-PNN through the buffer's single
 stage. The buffer now starts with a latch-level stage (design failure note "Clock-edge spike at ff,
 85 C, 1.62 V"), and the crossing is kept as two rows of the project's own in signoff/maize.toml,
-spike_ff_hot_low and chip_errors_ff_hot_low, on the locked ff_cold corner at 85 C and 1.62 V. Nothing
-else missed a row at any crossing.
+spike_ff_hot_low and chip_errors_ff_hot_low, on the locked ff_cold corner at 85 C and 1.62 V.
+
+At ff_highrc_cold and 125 Mchip/s the start-up bench never settled: the latches' hold-phase swing
+ended 5.4 to 5.6% above 0.2*VDD, just outside the bench's 5% band, while the read-phase swing was
+within 1.6% and the replica within 2.0%. Every latch works there (the chip runs at that crossing have
+no error). Two offsets add up: the loop's DC gain of 12 to 19 dB leaves the replica about 2% high, and
+a latch's hold phase runs about 4% above its read phase because its tail sees more Vds in hold. The
+mend is to centre the latches, not the replica, on 0.2*VDD (a divider ratio off the five equal units,
+or a longer tail for output resistance, which changes the drawn latch). It is not done yet, so the case
+stands in signoff/pending as startup_ff_highrc_cold. Nothing else missed a row at any crossing.
 
 ## Results
 
@@ -60,8 +68,33 @@ Buffer and modulator, phase bench at 500 Mchip/s (limit 175 to 185 deg):
 | sf_low | 180.00 | 0.015 | 888 | 0.310 |
 | fs_low | 180.00 | 0.013 | 909 | 0.310 |
 
-SKEW_TABLE
+One flip-flop with schematic latches, skew bench (own row skew_dead_time: at least 10 ps):
 
-BIAS_TABLE
+| Crossing | Dead time, 500 Mchip/s (ps) | Dead time, 125 Mchip/s (ps) |
+|---|---|---|
+| ff_hot_low | 57.6 | 175.7 |
+| ss_lowrc_cold | 48.5 | 146.0 |
+| ff_highrc_cold | 53.0 | 162.3 |
+| sf_low | 52.6 | 160.2 |
+| fs_low | 59.1 | 177.4 |
 
-RESET_TABLE
+Bias, loop bench (loop_stability at least 45 deg; loop_sign within 30 deg of 0) and start-up bench
+(startup at most 5 us, latches and replica within 5% of 0.2*VDD):
+
+| Crossing | Phase margin 500 / 125 (deg) | Phase at 10 Hz, worst (deg) | Start-up 500 / 125 (us) | Hold swing over 0.2*VDD, 125 (%) |
+|---|---|---|---|---|
+| ff_hot_low | 80.8 / 58.7 | 0.0004 | 1.44 / 1.55 | +4.3 |
+| ss_lowrc_cold | 69.1 / 52.0 | 0.0009 | 1.26 / 1.28 | +3.9 |
+| ff_highrc_cold | 68.0 / 49.7 | 0.0007 | 1.40 / 5.25 (not settled) | +5.6 |
+| sf_low | 71.6 / 54.4 | 0.0015 | 1.23 / 1.45 | +4.6 |
+| fs_low | 77.0 / 57.1 | 0.0004 | 1.47 / 1.57 | +4.2 |
+
+Reset input and register, reset bench with the release on the retiming edge (reset_start: 0 stages off):
+
+| Crossing | Stages off, 500 | Stages off, 125 | Reset edges | Step errors after release |
+|---|---|---|---|---|
+| ff_hot_low | 0 | 0 | 11/11 | 0/0 |
+| ss_lowrc_cold | 0 | 0 | 11/11 | 0/0 |
+| ff_highrc_cold | 0 | 0 | 11/11 | 0/0 |
+| sf_low | 0 | 0 | 11/11 | 0/0 |
+| fs_low | 0 | 0 | 11/11 | 0/0 |
