@@ -23,40 +23,54 @@ LOP/LON (50 ohm) ─► MIM ─────────────────�
 
 ## Results
 
-Figures from the CI run of 2026-12-20 on commit "Reset input: re-latch the single-ended OR in the
-slave phase" (`make test`, whole `signoff run signoff/maize.toml` on a clean clone), on the schematic
-netlist with estimated wire loads: no block is drawn yet. Each chip run is 128 chips with the
-corner's own supply and a maximum time step of 40 ps. One bench at one corner gives the same figures
-with `signoff sim signoff/maize.toml chip --corner CORNER --at chip_rate=RATE --at chips=128 --at
-vdd=VDD --samples 0 -j 1`.
+Figures from the CI run of 2026-12-20 on commit e31fa72 ("Crossed corners recorded"), `make test` on a
+clean clone with an empty HOME: `signoff run` on signoff/maize_lfsr.toml (SIGNOFF PASS) and on
+signoff/maize.toml (SIGNOFF OPEN: every item that failed is on the pending list). The chip, race and
+reset benches run the drawn register from its capacitance extraction (extracted) with the other blocks
+as schematics; the loop, start-up, skew and
+phase benches have no register in them (schematic). Each chip run is 128 chips with the corner's own
+supply and a maximum time step of 40 ps. One bench at one corner gives the same figures with
+`signoff sim signoff/maize.toml chip --corner CORNER --at chip_rate=RATE --at chips=128 --at vdd=VDD
+--at temp=TEMP --samples 0 -j 1`.
 
-| Row | Limit | tt 500 | tt 125 | ss_cold 500 | ss_cold 125 | ss_hot 500 | ss_hot 125 | ff_cold 500 | ff_cold 125 |
+| Row (netlist) | Limit | tt 500 | tt 125 | ss_cold 500 | ss_cold 125 | ss_hot 500 | ss_hot 125 | ff_cold 500 | ff_cold 125 |
 |---|---|---|---|---|---|---|---|---|---|
-| chip_errors (chips in 128) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| rf_chip_errors, main_tt and main_corners (chips in 128) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| single_crossing (transitions) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| spike (% of swing) | 5 | 2.64 | 1.76 | 1.78 | 1.60 | 3.03 | 1.53 | 3.19 | 2.47 |
-| buffer_swing (mVppd, row at ss 500 only) | 450 min | 976 | 1051 | 864 | 940 | 864 | 906 | 1102 | 1228 |
-| power (mW, rows at tt only) | 32 / 17 | 30.9 | 14.5 | 23.2 | 11.6 | 23.0 | 11.5 | 42.1 | 18.4 |
-| loop_stability (phase margin, deg) | 45 min | 76.9 | 60.3 | 75.2 | 58.8 | 82.6 | 63.6 | 71.7 | 55.1 |
-| startup (us to within 5% of 0.2*VDD) | 5 max | 1.36 | 1.53 | 1.22 | 1.41 | 1.52 | 1.68 | 1.27 | 1.42 |
-| reset_start (own row, stages off) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| chip_errors (extracted, chips in 128) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| rf_chip_errors, main_tt and main_corners (extracted) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| single_crossing (extracted, transitions) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| spike (extracted, % of swing) | 5 | 2.23 | 1.65 | 3.09 | 2.83 | 1.87 | 1.56 | 2.20 | 1.73 |
+| buffer_swing (extracted, mVppd; row at ss 500) | 450 min | 975 | 1058 | 860 | 946 | 871 | 910 | 1104 | 1224 |
+| power (extracted, mW; rows at tt) | 32 / 17 | 31.42 | 14.33 | 23.96 | 11.63 | 23.28 | 11.35 | 42.94 | 18.45 |
+| loop_stability (schematic, phase margin, deg) | 45 min | 72.9 | 54.4 | 70.2 | 52.7 | 79.9 | 58.1 | 66.8 | 49.0 |
+| startup (schematic, us to the 5% band, latches and replica) | 5 max | 1.39 | 1.61 | 1.41 | 1.69 | 1.55 | 1.69 | 1.28 | 1.56 |
+| reset_start (extracted, own row, stages off) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 In the same run:
 
-- carrier_phase: 179.98 to 180.03 degrees over twelve mismatch samples at each of the four corners
-  (limit 175 to 185); code feedthrough onto the carrier 0.07 to 0.23% over all 48 samples.
-- mismatch_64: twelve fixed-seed samples at ss_cold and twelve at ss_hot, 500 Mchip/s, 64 chips:
-  0 chip errors and 0 RF chip errors in all 24; spike 1.69 to 3.53% (worst ss_hot, sample 10), swing
-  780 to 977 mVppd.
-- skew_dead_time (own row, limit 10 ps min, twelve samples): ss_cold 49.2 to 56.2 ps at 500 and 137.8
-  to 165.4 ps at 125 Mchip/s; ff_cold 43.5 to 48.9 ps and 117.3 to 129.1 ps.
-- low_supply_125 (stretch): 0 chip errors at 1.5 V, 125 Mchip/s, at ss_cold and ss_hot.
+- carrier_phase (schematic): 179.98 to 180.04 deg over twelve mismatch samples at each of the four
+  corners (limit 175 to 185); carrier_phase_125 (own row): 179.99 to 180.01 deg. Code feedthrough onto
+  the carrier at most 0.10%.
+- mismatch_64 (extracted): twelve fixed-seed samples at ss_cold and twelve at ss_hot, 500 Mchip/s, 64
+  chips: 0 chip errors and 0 RF chip errors in all 24; spike at most 3.49% (ss_cold), swing 787 to 956
+  mVppd.
+- race_margin (extracted, own row, at least 50 ps): 159.1 ps at ss_cold and 119.5 ps at ff_cold,
+  500 Mchip/s; the largest read-side dip is 70.9% of a held level (stage 3's master). The drawn register
+  alone (register_race_margin in signoff/maize_lfsr.toml) gives 121.5 to 171.2 ps at tt, ss_cold and
+  ff_cold.
+- skew_dead_time (schematic, own row, at least 10 ps, twelve samples): ss_cold 55.6 to 70.0 ps at 500
+  and 164.9 to 214.8 ps at 125 Mchip/s; ff_cold 47.6 to 54.5 ps and 129.2 to 156.3 ps.
+- reset_sweep (extracted, own row): 0 stages off at all eight release phases, ss_cold and ff_cold,
+  both rates. loop_sign (own row): the loop gain's phase at 10 Hz is within 0.002 deg of 0 everywhere.
+- spike_ff_hot_low and chip_errors_ff_hot_low (extracted, own rows at ff, 85 C, 1.62 V): 2.45% and 0.
+- low_supply_125 (stretch, extracted): 0 chip errors at 1.5 V, 125 Mchip/s, at ss_cold and ss_hot.
+- The planted faults: lvtn off the read and hold island is caught by LVS; the OTA's inputs swapped
+  is caught by loop_stability.
 - model_vmin, residual_carrier and the logic and flow rows are not measured: the model, the carrier
   bench and the control logic are not built yet (signoff/pending).
 
 The whole list of rows, with the ones still open, is printed by `make test`; what is not met yet
-stands in signoff/pending with its reason.
+stands in signoff/pending with its reason. The crossed corners are in doc/corners.md, and one of them
+(start-up at ff with high R and C, 125 Mchip/s) stands in signoff/pending.
 
 ## Status
 
@@ -141,12 +155,15 @@ Longer runs are make targets outside CI: `make crossed` runs one short bench a b
 corners (doc/corners.md), `make rails` runs the chip bench with the register's rail resistance at
 ss_cold, and `make oppoints` rewrites the operating-point table in doc/operating_points.md.
 
-Run times, on this project's 8-core machine, from the same CI run: ngspice reported 244 s for one
-500 Mchip/s chip run (tt, 128 chips, schematic, one thread), and 967 s and 1188 s for the 125
-Mchip/s runs at tt and ss_cold, since the 2.45 GHz carrier sets the time step and a 125 Mchip/s
-record is four times as long. The whole CI (.ci/run on a clean clone, empty HOME, ending SIGNOFF
-OPEN) took 45 min of wall time on 8 cores. That is over the specification's aim of 30 minutes, and
-the 125 Mchip/s chip runs are the longest chain.
+Run times, on this project's 8-core machine, from the same CI run. The whole CI (.ci/run on a clean
+clone, empty HOME) took 65.3 min of wall time. The chip runs alone took 292 CPU-min. The longest run was
+the stretch row's ss_cold chip run at 125 Mchip/s and 1.5 V, 1858 s of ngspice. Among the binding rows
+the longest was the ss_cold chip run at 125 Mchip/s, 1732 s; a 500 Mchip/s chip run of 128 chips took
+341 to 444 s. The 2.45 GHz carrier sets the time step, so a 125 Mchip/s record costs four times a 500
+Mchip/s one, and the extracted register costs about 2.15 times its schematic (it has 492 MOSFETs
+against about 220 device instances). CI is therefore over the specification's aim of 30 minutes, and
+the 125 Mchip/s chip runs are over 20 minutes each. Every transient deck already runs KLU, saves only
+the nodes its figures read, and the register is drawn with as few fingers as its matching allows.
 
 ## Repository
 
