@@ -52,8 +52,9 @@ oppoints: layout
 CROSSED = sweeps/crossed.toml
 CROSSED_CORNERS = ff_hot_low,ss_lowrc_cold,ff_highrc_cold,sf_low,fs_low
 crossed: layout
-	-$(SIGNOFF) sim $(CROSSED) loop startup --corner $(CROSSED_CORNERS) --at chip_rate=125,500 -j 4 --out build/crossed/bias
-	-$(SIGNOFF) sim $(CROSSED) skew reset race --corner $(CROSSED_CORNERS) --at chip_rate=125,500 -j 4 --out build/crossed/register
+	-$(SIGNOFF) sim $(CROSSED) loop startup reset --corner $(CROSSED_CORNERS) --at chip_rate=125,500 -j 4 --out build/crossed/bias_reset
+	-$(SIGNOFF) sim $(CROSSED) skew --corner $(CROSSED_CORNERS) --at chip_rate=125,500 -j 4 --out build/crossed/skew
+	-$(SIGNOFF) sim $(CROSSED) race --corner $(CROSSED_CORNERS) --at chip_rate=500 -j 4 --out build/crossed/race
 	-$(SIGNOFF) sim $(CROSSED) phase --corner $(CROSSED_CORNERS) --at chip_rate=500 -j 4 --out build/crossed/modulator
 	-$(SIGNOFF) sim $(CROSSED) chip --corner $(CROSSED_CORNERS) --at chip_rate=500 --at chips=64 -j 4 --out build/crossed/chip
 
