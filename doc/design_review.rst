@@ -210,8 +210,8 @@ register from Magic's capacitance extraction with the other blocks as schematics
        at ss_cold.
      - blocks
      - The followers are gone. B drives the lower pair straight from latch levels, so the on device
-       sits in triode as a switch and the tail keeps 0.58 V at ss_cold (0.15 V before); the B path is
-       45 ps (132 ps before). No deep n-well is drawn, and two follower currents are saved.
+       sits in triode as a switch and the tail keeps 0.557 V or more at ss_cold, 500 Mchip/s (0.145 V
+       before, operating-point table); in a scratch XOR deck the B path took 45 ps against 132 ps. No deep n-well is drawn, and two follower currents are saved.
      - Operating-point columns of the chip bench (op_xor_tail_min_v); chip bench at every corner.
    * - D13
      - The clock-level replica VCKH sat 45 to 75 mV below the real CK high.
