@@ -22,8 +22,8 @@ built yet names the part that will carry it; that part is on the pending list (s
      - The followers drive CK/CKB through 1 pF MIM capacitors onto a level set by a 1/20 replica of
        the latch's clock device standing on a resistor in place of the tail's Vds (the plan's fallback).
        An isolated-well follower at 50 mV overdrive would need about 250 um of width for 0.75 mA.
-       CK high is 1.19 V at ss_cold and 1.21 V at ff_cold, 500 Mchip/s, in the operating-point table
-       (make oppoints, 2026-12-20, schematic).
+       CK high is 1.165 V at ss_cold and 1.164 V at ff_cold, 500 Mchip/s, in the operating-point table
+       (make oppoints, 2026-12-20, extracted register with the floorplan's clock load).
      - Operating-point table (doc/operating_points.md, from chip runs at ss_cold and ff_cold); chip bench
        at ss_cold at both rates.
    * - R2
@@ -57,8 +57,9 @@ built yet names the part that will carry it; that part is on the pending list (s
        Q3 = 0 the register starts one chip off.
      - blocks
      - maize_rstin ORs a second flip-flop into RSP, so a ten-period pulse gives 10 to 12 reset edges.
-       The OR is re-latched in the same phase, so RSP-RSN keeps its swing through each clock edge.
-     - Reset bench (own row reset_start); the chip bench holds RST for exactly ten periods.
+       The OR is a latch with a set pair (D14), so RSP-RSN keeps its swing through each clock edge.
+     - Reset bench (own rows reset_start and reset_sweep); the chip bench holds RST for exactly ten
+       periods.
    * - R7
      - A release on a clock crossing is taken at edge 12 at one corner and 13 at another, which reads
        as a false one-chip shift, or a best-alignment search hides a real one.

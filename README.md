@@ -117,7 +117,7 @@ layout/maize_lfsr.py draws the register with klayout.db: one latch cell placed n
 on met4 in the channel between them, fed at the middle. Read, hold and clock pairs are common-centroid
 (ABBA) with end dummies, and matched resistors are equal stripes side by side. The VSS and VDD straps
 are met4, fed at the middle of each row, so the ground drop from the port to any tail stays under
-1.2 mV. The block is 302 by 130 um.
+1.2 mV by hand estimate (1.12 mV at 1.98 V); `make rails` simulates those resistances at ss_cold. The block is 302 by 130 um.
 
 ![maize_lfsr](doc/maize_lfsr_layout.png)
 

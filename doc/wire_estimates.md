@@ -22,8 +22,9 @@ modulator at the XOR's end, where Q10 leaves the register. The RF outputs run to
 | VBM, VBL | bias block to the modulator | 20 fF | maize_top |
 | RFP, RFN | modulator to the pads, about 100 um of wide met3 | 30 fF | maize_top |
 
-With the spine, the clock gates and the CK-CKB coupling inside the register (about 140 fF of wiring a
-net in the extraction) and the 60 fF outside it, each clock net carries about 0.4 pF in all, the
+With the spine, the clock gates and the CK-CKB coupling inside the register (140.5 fF of wiring on CK
+and 135 fF on CKB in `signoff extract signoff/maize_lfsr.toml`, 2026-12-20, before the fingers were
+widened) and the 60 fF outside it, each clock net carries about 0.4 pF in all, the
 budget of the floorplan review.
 
 ## Benches with schematic latches
