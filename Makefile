@@ -6,7 +6,7 @@ LFSR_CONFIG = signoff/maize_lfsr.toml
 GDS = build/gds/maize_lfsr.gds
 CHIP_RUN = build/chip_tt
 
-.PHONY: chip test pytest signoff layout clean oppoints crossed rails
+.PHONY: chip test pytest signoff layout clean oppoints crossed rails logic flow
 
 # chip bench at tt, 500 Mchip/s, 128 chips, then a plot of PNP-PNN and RFP-RFN
 # signoff sim judges every chip row on the run it is given, so rows of other conditions (power_125,
@@ -62,3 +62,10 @@ crossed: layout
 rails: layout
 	-$(SIGNOFF) sim $(CONFIG) rails --corner ss_cold --at chip_rate=125,500 --at chips=128 --at vdd=1.62 \
 		--at temp=-40 --samples 0 -j 2 --out build/rails
+
+# maize_ctrl: the Icarus bench and reset test, then the stock OpenROAD flow (about 3 min)
+logic:
+	sh rtl/run_logic.sh
+
+flow:
+	sh flow/run.sh
