@@ -1,4 +1,4 @@
-"""Generates the synthetic chip and phase records, and the broken files, that the tests read.
+"""Generates the synthetic chip, phase and carrier records and the broken files that the tests read.
 
 Run `python3 -m tests.cases.generate` from the project root to rewrite the broken files kept here.
 """
@@ -46,10 +46,10 @@ EDGE_CURRENT = 5e-3
 EDGE_CURRENT_WIDTH = 50e-12
 
 
-def time_grid(stop, events, seed):
+def time_grid(stop, events, seed, step=TIME_STEP):
     """Uneven time points up to stop (s), denser around the event times, as ngspice leaves them."""
     generator = np.random.default_rng(seed)
-    steps = TIME_STEP * generator.uniform(0.4, 1.6, int(1.2 * stop / TIME_STEP) + 10)
+    steps = step * generator.uniform(0.4, 1.6, int(1.2 * stop / step) + 10)
     coarse = np.cumsum(steps)
     fine = (np.asarray(events)[:, None] + np.linspace(-100e-12, 100e-12, 21)[None, :]).ravel()
     time = np.concatenate(([0.0], coarse[coarse < stop], fine, [stop]))
@@ -209,10 +209,98 @@ def phase_record(plus, minus, plus_first=True, hold=10e-9, rf_delay=RF_DELAY, se
     return time, columns
 
 
+def carrier_record(plus, minus, first_hold=3e-9, hold=4.5e-9, drift=0.0, rf_delay=RF_DELAY,
+                   start_sign=1, seed=3):
+    """Carrier bench columns: the code starts at start_sign and changes three times, after
+    first_hold (s) and then every hold (s); the RF phasors (V) are given against the carrier and
+    scaled by 1 + drift * time (time in s).
+    """
+    changes = first_hold + hold * np.arange(3)
+    stop = first_hold + 3 * hold
+    # a 4 ps grid, since the residual of a balanced modulator is 1e-3 of its phasor
+    time = time_grid(stop, changes, seed, step=4e-12)
+    signs = start_sign * np.array([1, -1, 1, -1])
+    code_wave = SWING * (signs[0] + _steps(time, np.diff(signs), changes))
+
+    phasors = np.where(signs > 0, plus, minus).astype(complex)
+    moves = np.diff(phasors)
+    phasor = phasors[0] + (_steps(time, moves.real, changes + rf_delay)
+                           + 1j * _steps(time, moves.imag, changes + rf_delay))
+    omega = 2 * np.pi * CARRIER_HZ
+    rf = np.real((1 + drift * time) * phasor * np.exp(1j * omega * time))
+    carrier = CARRIER_AMPLITUDE * np.cos(omega * time)
+    columns = {
+        "pnp": SUPPLY - SWING / 2 + code_wave / 2,
+        "pnn": SUPPLY - SWING / 2 - code_wave / 2,
+        "rfp": 1.4 + rf / 2,
+        "rfn": 1.4 - rf / 2,
+        "lop": 0.9 + carrier / 2,
+        "lon": 0.9 - carrier / 2,
+    }
+    return time, columns
+
+
+# flip-flop run of the model's latch deck (levels in V)
+FLIP_FLOP_KINDS = ("reset_master", "reset_slave", "master", "slave")
+READ_DROP = 0.1
+READ_SETBACK = 30e-12
+SETUP_SHARE = 0.3
+FLIP_FLOP_LEVELS = {"reset": -0.3, "slave_common": 1.45, "slave_tail": 0.17, "vbn": 0.79,
+                    "vckh": 1.17, "replica_tail": 0.19, "ota_out": 0.69}
+
+
+def flip_flop_record(margins=None, stuck=(), planted=None, periods=16, chip_rate=500, seed=5):
+    """Flip-flop run columns: every latch toggles, with its input at each closing on the expected side.
+
+    margins maps a latch kind to its (rising, falling) input (V) at the closings, 0.3 V each way
+    by default. stuck lists kinds whose input keeps its first sign, and planted maps (kind, closing
+    index) to one input (V) of its own, signed as its closing expects. Masters read while CK is low
+    and slaves while it is high; each read window ends READ_SETBACK before the clock edge, and the
+    input changes SETUP_SHARE of a period before that.
+    """
+    period = 1 / (chip_rate * 1e6)
+    rising = (FIRST_CLOCK_EDGE + np.arange(periods)) * period
+    falling = rising + period / 2
+    stop = rising[-1] + period
+    time = time_grid(stop, np.concatenate((rising, falling)), seed)
+
+    clock = CLOCK_SWING * (_steps(time, np.concatenate((np.ones(periods), -np.ones(periods))),
+                                  np.concatenate((rising, falling))) - 0.5)
+    columns = {"ck": CLOCK_COMMON + clock / 2, "ckb": CLOCK_COMMON - clock / 2}
+    for name, level in FLIP_FLOP_LEVELS.items():
+        columns[name] = np.full_like(time, level)
+
+    for kind in FLIP_FLOP_KINDS:
+        opens, closes = (falling, rising[1:]) if kind.endswith("master") else (rising, falling)
+        opens = opens[:closes.size] + READ_SETBACK
+        closes = closes - READ_SETBACK
+        columns[f"{kind}_read"] = READ_DROP * sum(_step(time, start) - _step(time, end)
+                                                  for start, end in zip(opens, closes))
+
+        rise, fall = (margins or {}).get(kind, (0.3, 0.3))
+        signs = (-1.0) ** np.arange(closes.size)
+        values = np.where(signs > 0, rise, fall) * signs
+        if kind in stuck:
+            values = np.abs(values)
+        for (planted_kind, index), value in (planted or {}).items():
+            if planted_kind == kind:
+                values[index] = value * signs[index]
+        changes = closes - SETUP_SHARE * period
+        columns[f"{kind}_gate"] = values[0] + _steps(time, np.diff(values), changes[1:])
+        columns[f"{kind}_out"] = SWING * (signs[0] + _steps(time, np.diff(signs), closes[1:]))
+    return time, columns
+
+
+def figure_text(figures):
+    """Figures as ngspice prints them into a file, one 'name = value' line each."""
+    return "".join(f"{name} = {value:.6e}\n" for name, value in figures.items())
+
+
 def wrdata_text(time, columns, names=None):
     """Columns in the layout of ngspice wrdata with wr_singlescale and wr_vecnames."""
     names = list(columns) if names is None else names
-    header = " " + "".join(f"{name:<16}" for name in ["time"] + names)
+    # ngspice pads names to 16 characters and keeps at least one blank after a longer one
+    header = " " + "".join(f"{name:<15} " for name in ["time"] + names)
     rows = np.column_stack([time] + [columns[name] for name in names])
     text = io.StringIO()
     np.savetxt(text, rows, fmt="% .8e", delimiter=" ", newline=" \n", header=header, comments="")
@@ -268,5 +356,26 @@ def write_broken_cases(folder):
     (folder / "not_a_number.dat").write_text("\n".join(not_a_number))
 
 
+def write_broken_figures(folder):
+    """Rewrite the broken figure files kept in folder, each from offsets of four latches."""
+    folder = Path(folder)
+    lines = figure_text({f"offset{index}": 0.004 * (-1) ** index * index
+                         for index in range(1, 5)}).split("\n")
+
+    # last line cut inside its number, without the newline that ngspice ends it with
+    (folder / "figures_cut.txt").write_text("\n".join(lines[:3] + [lines[3][:-6]]))
+
+    garbled = list(lines)
+    garbled[1] = garbled[1].replace("0", "O", 2)
+    (folder / "figures_garbled.txt").write_text("\n".join(garbled))
+
+    (folder / "figures_missing.txt").write_text("\n".join(lines[:2] + lines[3:]))
+
+    # what ngspice's echo leaves when the vector it names does not exist
+    (folder / "figures_empty.txt").write_text("\n".join(lines[:3] + ["offset4 = ", ""]))
+
+
 if __name__ == "__main__":
-    write_broken_cases(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent)
+    folder = sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent
+    write_broken_cases(folder)
+    write_broken_figures(folder)
