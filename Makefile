@@ -6,7 +6,7 @@ LFSR_CONFIG = signoff/maize_lfsr.toml
 GDS = build/gds/maize_lfsr.gds
 CHIP_RUN = build/chip_tt
 
-.PHONY: chip test pytest signoff layout clean oppoints crossed rails logic flow
+.PHONY: chip test pytest signoff layout clean oppoints crossed rails logic flow datasheet
 
 # chip bench at tt, 500 Mchip/s, 128 chips, then a plot of PNP-PNN and RFP-RFN
 # signoff sim judges every chip row on the run it is given, so rows of other conditions (power_125,
@@ -69,3 +69,23 @@ logic:
 
 flow:
 	sh flow/run.sh
+
+# datasheet curves from runs made here (chip bench at tt, model bench at both slow corners), and the
+# electrical table from a sign-off record (VALUES, by default the last `signoff run` of maize.toml)
+VALUES ?= build/signoff/maize/spec/values.csv
+VALUES_RUN ?= the last sign-off run of signoff/maize.toml in build/signoff/maize
+DATASHEET_CHIPS = build/datasheet/chip/spec/chip
+DATASHEET_MODEL = build/datasheet/model/spec/model
+datasheet: layout
+	-$(SIGNOFF) sim $(CONFIG) chip --corner tt --at chip_rate=125,500 --at chips=32 --at vdd=1.62,1.8,1.98 \
+		--at temp=27 --samples 0 -j 6 --out build/datasheet/chip
+	-$(SIGNOFF) sim $(CONFIG) model --corner ss_cold,ss_hot --samples 0 -j 2 --out build/datasheet/model
+	$(PYTHON) -m maize.datasheet power doc/datasheet_power.png $(DATASHEET_CHIPS)/*/chip.dat
+	$(PYTHON) -m maize.datasheet waveform $(DATASHEET_CHIPS)/tt_chip_rate_500.0_chips_32.0_temp_27.0_vdd_1.8/chip.dat \
+		500 doc/datasheet_wave_500.png
+	$(PYTHON) -m maize.datasheet waveform $(DATASHEET_CHIPS)/tt_chip_rate_125.0_chips_32.0_temp_27.0_vdd_1.8/chip.dat \
+		125 doc/datasheet_wave_125.png
+	$(PYTHON) -m maize.datasheet probability doc/datasheet_probability.png $(DATASHEET_MODEL)/ss_cold \
+		$(DATASHEET_MODEL)/ss_hot
+	$(PYTHON) -m maize.spectrum doc/datasheet_spectrum.png
+	$(PYTHON) -m maize.datasheet table $(VALUES) doc/datasheet.md --run "$(VALUES_RUN)"

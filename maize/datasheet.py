@@ -130,6 +130,67 @@ def waveform_figure(record, rate):
                        span_ns=span)
 
 
+def printed_figures(path):
+    """Figures printed as 'name = number' in a command bench's log, by name."""
+    figures = {}
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error.strerror}") from None
+    for line in lines:
+        match = re.fullmatch(r"([a-z_0-9]+) = (\S+)", line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasurementError(f"{path}: {line!r} is not a number") from None
+    return figures
+
+
+def probability_curve(path):
+    """Supply (V) and chip-error probability (0..1) of the model's error_probability.csv."""
+    supply, probability = [], []
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            missing = {"vdd_v", "error_probability"} - set(reader.fieldnames or [])
+            if missing:
+                raise MeasurementError(f"{path}: no column {', '.join(sorted(missing))}")
+            for number, record in enumerate(reader, start=2):
+                try:
+                    supply.append(float(record["vdd_v"]))
+                    probability.append(float(record["error_probability"]))
+                except (TypeError, ValueError):
+                    raise MeasurementError(f"{path}:{number}: not a number") from None
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error.strerror}") from None
+    if not supply:
+        raise MeasurementError(f"{path}: no rows")
+    return supply, probability
+
+
+def probability_figure(runs):
+    """Model's chip-error probability of a 64-chip run against supply, transistors' Vmin marked."""
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for run in runs:
+        supply, probability = probability_curve(run / "error_probability.csv")
+        figures = printed_figures(run / "command.log")
+        for name in ("vmin_transistor_v", "vmin_model_v"):
+            if name not in figures:
+                raise MeasurementError(f"{run / 'command.log'}: no figure {name}")
+        line, = axis.plot(supply, probability, ".-", label=f"model, {run.name}")
+        axis.axvline(figures["vmin_transistor_v"], color=line.get_color(), linestyle="--",
+                     linewidth=0.9, label=f"transistors' Vmin, {run.name}")
+    axis.set_xlim(1.1, 1.65)
+    axis.set_xlabel("VDD (V)")
+    axis.set_ylabel("P(chip error in 64 chips)")
+    axis.set_title("Chip-error probability, 500 Mchip/s (model; transistors extracted)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    return figure
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m maize.datasheet")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -140,6 +201,9 @@ def main(argv=None):
     wave.add_argument("record", type=Path)
     wave.add_argument("rate", type=float)
     wave.add_argument("output", type=Path)
+    curve = commands.add_parser("probability", help="model's error probability against supply")
+    curve.add_argument("output", type=Path)
+    curve.add_argument("runs", type=Path, nargs="+", help="model bench run folders")
     table = commands.add_parser("table", help="electrical table from a sign-off values.csv")
     table.add_argument("values", type=Path)
     table.add_argument("datasheet", type=Path)
@@ -149,6 +213,8 @@ def main(argv=None):
     try:
         if arguments.command == "power":
             power_figure(power_points(arguments.records)).savefig(arguments.output, dpi=DPI)
+        elif arguments.command == "probability":
+            probability_figure(arguments.runs).savefig(arguments.output, dpi=DPI)
         elif arguments.command == "waveform":
             waveform_figure(arguments.record, arguments.rate).savefig(arguments.output, dpi=DPI)
         else:

@@ -1,0 +1,102 @@
+# MAIZE datasheet
+
+MAIZE generates the 1023-chip maximal-length code of x^10+x^3+1 and puts it onto a 2.45 GHz carrier by
+biphase modulation, at 500 or 125 Mchip/s, from one 1.62 to 1.98 V supply over -40 to 85 C on SKY130.
+Ten current-mode-logic flip-flops of skewed-threshold latches run the code, a CML buffer drives the
+upper pairs of a Gilbert cell, and the Gilbert cell's lower pair takes the carrier. A replica-bias
+loop holds every latch's swing at 0.2*VDD, and the rate pin switches every logic load by four, so the
+logic tails follow the rate while the modulator's 4.0 mA stays fixed. A small CMOS sequencer,
+maize_ctrl, drives the reset and rate pins from a control clock.
+
+Every figure below names its run and its netlist. "Extracted" means the drawn register from its
+capacitance extraction with the other blocks as schematics, "schematic" means every block as a
+schematic, and "model" means maize/model.py or maize/spectrum.py fed by block simulations at the
+same corner.
+
+## Ports
+
+Analog core:
+
+| Pin | Direction | Level | Use |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | one supply for every block |
+| IREF | in | 50 uA into the pin | reference current |
+| CKP, CKN | in | sine, 600 mVppd at VDD-0.3 V, 50 ohm a side | chip clock, 500 or 125 MHz |
+| RST | in | CMOS, high = reset | held for ten or more chip clocks, released anywhere |
+| RATE | in | CMOS, high = 500 Mchip/s | changed only while RST is high |
+| LOP, LON | in | 2.45 GHz, 200 mV a side from 50 ohm | carrier, coupled by MIM capacitors |
+| RFP, RFN | out | into 100 ohm differential and 200 fF a pad | modulated carrier |
+
+maize_ctrl (CMOS, sky130_fd_sc_hd):
+
+| Port | Direction | Use |
+|---|---|---|
+| clk | in | control clock, 10 to 50 MHz |
+| rst_n | in | power-up reset, active low, asynchronous |
+| request | in | one-cycle strobe on clk that asks for a rate |
+| request_rate | in | the rate asked for (1 = 500 Mchip/s), sampled with request |
+| clock_stable | in | asynchronous, from the chip clock's source: high while the chip clock runs at the rate that RATE asks for |
+| rst | out | to RST |
+| rate | out | to RATE and to the chip clock's source |
+| ready | out | high while MAIZE runs at the rate of the latest request |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Chip rate (RATE high / low) | | 500 / 125 | | Mchip/s |
+| Chip clock amplitude, differential | | 600 | | mVpp |
+| Carrier | | 2.45 | | GHz |
+| Carrier drive, each side from 50 ohm | | 200 | | mV |
+| IREF | | 50 | | uA |
+| RF load | | 100 ohm differential, 200 fF a pad | | |
+
+Corners of the sign-off: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V,
+85 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). The crossed corners (ff at 85 C and
+1.62 V, sf and fs at 1.62 V, and ss and ff with the other R and C) are in the corners document.
+
+## Electrical characteristics
+
+Least, typical (tt) and greatest value of each row over the corners, both rates where the row runs at
+both, and the mismatch samples where the row has them.
+
+<!-- electrical table: written by `make datasheet` (maize/datasheet.py) -->
+<!-- end of electrical table -->
+
+## Reset and rate change
+
+While RST is high, stage 3 of the register loads 1, so ten clocks later the state Q1..Q10 is
+0,0,1,1,1,1,1,1,1,1 whatever it was. The release is retimed inside on CK: call e0 the first rising CK
+edge after RST falls, and the second rising edge after e0 launches the first chip of the code. The code
+is Q10, with PNP-PNN positive for a 1, and RFP-RFN then sits about 165 deg from LOP-LON (the Gilbert
+cell inverts, less its delay at 2.45 GHz).
+
+A rate change resettles the replica-bias loop, so RATE moves only under RST. maize_ctrl sequences it:
+
+| Phase | Control cycles | Time at 50 MHz | Ends when |
+|---|---|---|---|
+| start-up wait | 256 | 5.12 us | the count runs out |
+| clock wait | 8 | 160 ns (20 chips at 125 Mchip/s) | clock_stable has been high on 8 cycles in a row |
+| hold | 16 | 320 ns (40 chips at 125 Mchip/s) | 16 more cycles pass with clock_stable high |
+
+rst rises and ready falls on the clock edge that takes a request, and rate follows one cycle later, so
+RATE only changes while RST is high. rst falls and ready rises together, at least 280 cycles after the
+request. A new request in any phase starts again from the start-up wait, so ready answers the latest
+request only. If clock_stable falls while MAIZE runs, maize_ctrl raises rst and drops ready within four
+cycles and runs the clock wait and hold again, with RATE unchanged. The chip clock's source must lower
+clock_stable within 250 control cycles of a RATE change and raise it only once the chip clock runs at
+the new rate. A slower control clock makes every wait longer.
+
+## Minimum supply
+
+## Curves
+
+## Layout
+
+![maize_lfsr](maize_lfsr_layout.png)
+
+The register is drawn with klayout.db in two folded rows of latches, 302 by 130 um, with the clock
+spine on met4 between the rows, fed at the middle. Read, hold and clock pairs are common-centroid with
+end dummies. The other blocks are not drawn yet.
