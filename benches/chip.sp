@@ -66,26 +66,28 @@ XDUT VDD 0 IREF CKP CKN RST RATE LOP LON RFP RFN maize_top
 + v(xdut.xlfsr.xs5_tail) v(xdut.xlfsr.xx_tail) v(xdut.xbias.replica_tail)
 + v(xdut.xbias.ota_out) v(xdut.xbias.ota_source) v(xdut.xmod.tail) v(xdut.VBN) v(xdut.VCKH)
 
-* operating points over the coded part of the run
-* Nets inside the drawn register go by their extracted names (xs5_tail for xs5.tail).
-.meas tran op_latch_tail_min_v min v(xdut.xlfsr.xs5_tail) from={trel} to={tstop}
-.meas tran op_latch_tail_max_v max v(xdut.xlfsr.xs5_tail) from={trel} to={tstop}
-.meas tran op_xor_tail_min_v min v(xdut.xlfsr.xx_tail) from={trel} to={tstop}
-.meas tran op_replica_tail_v avg v(xdut.xbias.replica_tail) from={trel} to={tstop}
-.meas tran op_ck_high_v max v(xdut.CK) from={trel} to={tstop}
-.meas tran op_ck_low_v min v(xdut.CK) from={trel} to={tstop}
-.meas tran op_ota_out_v avg v(xdut.xbias.ota_out) from={trel} to={tstop}
-.meas tran op_ota_source_v avg v(xdut.xbias.ota_source) from={trel} to={tstop}
-.meas tran op_mod_tail_min_v min v(xdut.xmod.tail) from={trel} to={tstop}
-.meas tran op_vbn_v avg v(xdut.VBN) from={trel} to={tstop}
-.meas tran op_vckh_v avg v(xdut.VCKH) from={trel} to={tstop}
-
 .option klu
 .csparam tstop={tstop}
+.csparam trel={trel}
 .tran 40p {tstop}
 .control
 run
 print tstop > chip.stop
+* operating points over the coded part of the run
+* Nets inside the drawn register go by their extracted names (xs5_tail for xs5.tail). A .meas
+* line outside the control block would make ngspice -b run the transient twice.
+meas tran op_latch_tail_min_v min v(xdut.xlfsr.xs5_tail) from=$&trel to=$&tstop
+meas tran op_latch_tail_max_v max v(xdut.xlfsr.xs5_tail) from=$&trel to=$&tstop
+meas tran op_xor_tail_min_v min v(xdut.xlfsr.xx_tail) from=$&trel to=$&tstop
+meas tran op_replica_tail_v avg v(xdut.xbias.replica_tail) from=$&trel to=$&tstop
+meas tran op_ck_high_v max v(xdut.CK) from=$&trel to=$&tstop
+meas tran op_ck_low_v min v(xdut.CK) from=$&trel to=$&tstop
+meas tran op_ota_out_v avg v(xdut.xbias.ota_out) from=$&trel to=$&tstop
+meas tran op_ota_source_v avg v(xdut.xbias.ota_source) from=$&trel to=$&tstop
+meas tran op_mod_tail_min_v min v(xdut.xmod.tail) from=$&trel to=$&tstop
+meas tran op_vbn_v avg v(xdut.VBN) from=$&trel to=$&tstop
+meas tran op_vckh_v avg v(xdut.VCKH) from=$&trel to=$&tstop
+
 set wr_singlescale
 set wr_vecnames
 let bclk = v(ckps) - v(ckns)

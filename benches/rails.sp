@@ -247,28 +247,30 @@ cwire_q10n qn 0 40f
 + v(xl.xs5.tail) v(xl.xx.tail) v(xbias.replica_tail)
 + v(xbias.ota_out) v(xbias.ota_source) v(xmod.tail) v(VBN) v(VCKH)
 
-* operating points over the coded part of the run
-.meas tran op_latch_tail_min_v min v(xl.xs5.tail) from={trel} to={tstop}
-.meas tran op_latch_tail_max_v max v(xl.xs5.tail) from={trel} to={tstop}
-.meas tran op_xor_tail_min_v min v(xl.xx.tail) from={trel} to={tstop}
-.meas tran op_replica_tail_v avg v(xbias.replica_tail) from={trel} to={tstop}
-.meas tran op_ck_high_v max v(CK) from={trel} to={tstop}
-.meas tran op_ck_low_v min v(CK) from={trel} to={tstop}
-.meas tran op_ota_out_v avg v(xbias.ota_out) from={trel} to={tstop}
-.meas tran op_ota_source_v avg v(xbias.ota_source) from={trel} to={tstop}
-.meas tran op_mod_tail_min_v min v(xmod.tail) from={trel} to={tstop}
-.meas tran op_vbn_v avg v(VBN) from={trel} to={tstop}
-.meas tran rail_vss_m1_v avg v(xl.cell_vss_m1) from={trel} to={tstop}
-.meas tran rail_vss_s5_v avg v(xl.cell_vss_s5) from={trel} to={tstop}
-.meas tran rail_vss_xor_v avg v(xl.cell_vss_x) from={trel} to={tstop}
-.meas tran op_vckh_v avg v(VCKH) from={trel} to={tstop}
-
 .option klu
 .csparam tstop={tstop}
+.csparam trel={trel}
 .tran 40p {tstop}
 .control
 run
 print tstop > chip.stop
+* operating points over the coded part of the run
+* A .meas line outside the control block would make ngspice -b run the transient twice.
+meas tran op_latch_tail_min_v min v(xl.xs5.tail) from=$&trel to=$&tstop
+meas tran op_latch_tail_max_v max v(xl.xs5.tail) from=$&trel to=$&tstop
+meas tran op_xor_tail_min_v min v(xl.xx.tail) from=$&trel to=$&tstop
+meas tran op_replica_tail_v avg v(xbias.replica_tail) from=$&trel to=$&tstop
+meas tran op_ck_high_v max v(CK) from=$&trel to=$&tstop
+meas tran op_ck_low_v min v(CK) from=$&trel to=$&tstop
+meas tran op_ota_out_v avg v(xbias.ota_out) from=$&trel to=$&tstop
+meas tran op_ota_source_v avg v(xbias.ota_source) from=$&trel to=$&tstop
+meas tran op_mod_tail_min_v min v(xmod.tail) from=$&trel to=$&tstop
+meas tran op_vbn_v avg v(VBN) from=$&trel to=$&tstop
+meas tran rail_vss_m1_v avg v(xl.cell_vss_m1) from=$&trel to=$&tstop
+meas tran rail_vss_s5_v avg v(xl.cell_vss_s5) from=$&trel to=$&tstop
+meas tran rail_vss_xor_v avg v(xl.cell_vss_x) from=$&trel to=$&tstop
+meas tran op_vckh_v avg v(VCKH) from=$&trel to=$&tstop
+
 set wr_singlescale
 set wr_vecnames
 let bclk = v(ckps) - v(ckns)

@@ -83,10 +83,11 @@ stands in signoff/pending with its reason. The crossed corners are in doc/corner
 | Extraction | capacitance only, about 3.2 pF of wiring |
 | Extracted simulation | every chip, race and reset bench runs the extracted register |
 | Schematic simulation | bias, clkin, rstin, buffer and modulator |
-| Model (chip-error probability, spectrum, residual carrier) | not built yet |
-| Control logic maize_ctrl and its flow | not built yet |
-| Planted faults | layout (lvtn off the read and hold pairs) and circuit (OTA inputs swapped); the model's and the logic's are not built yet |
-| Datasheet | not written yet |
+| Model (chip-error probability, spectrum, residual carrier) | maize/model.py and maize/spectrum.py, fed by block runs at each corner; compared with the transistors' Vmin at ss_cold and ss_hot |
+| Control logic maize_ctrl | RTL, self-checking testbench and reset test in Icarus |
+| Its OpenROAD flow | sky130hd, slow and fast corners, 5% derate |
+| Planted faults | layout (lvtn off the read and hold pairs), circuit (OTA inputs swapped; swing-reference divider unit too short, which moves the model's swing) and logic (clock-stable count not cleared) |
+| Datasheet | doc/datasheet.md, with its curves made by `make datasheet` |
 
 ## Blocks
 
@@ -133,12 +134,54 @@ are met4, fed at the middle of each row, so the ground drop from the port to any
 | LOP, LON | in | 2.45 GHz, 200 mV a side from 50 ohm | carrier |
 | RFP, RFN | out | into 100 ohm differential and 200 fF a pad | modulated carrier |
 
+## Control logic
+
+maize_ctrl (rtl/maize_ctrl.sv) drives RST and RATE from a CMOS control clock and tells the chip
+clock's source which frequency to run. After power-up and after every request it raises RST and waits
+for the replica-bias loop to settle, then for the clock source to show the chip clock stable at the new
+rate. It holds RST a little longer, releases it and asserts ready.
+
+| Port | Direction | Use |
+|---|---|---|
+| clk | in | control clock, 10 to 50 MHz |
+| rst_n | in | power-up reset, active low, asynchronous |
+| request | in | one-cycle strobe on clk that starts a new sequence |
+| request_rate | in | rate for that request (1 = 500 Mchip/s), sampled with request |
+| clock_stable | in | asynchronous, from the clock source: high while the chip clock runs at the frequency that RATE asks for |
+| rst | out | to the RST pin |
+| rate | out | to the RATE pin and to the clock source |
+| ready | out | high while MAIZE runs at the rate of the latest request |
+
+The counts are parameters, and the times below are at 50 MHz. A slower control clock makes every
+wait longer.
+
+| Phase | Cycles | Time at 50 MHz | Ends when |
+|---|---|---|---|
+| start-up wait | 256 | 5.12 us | the count runs out (clock_stable is not watched) |
+| clock wait | 8 | 160 ns (20 periods at 125 MHz) | clock_stable has been high on 8 cycles in a row (a low sample restarts the count) |
+| hold | 16 | 320 ns (40 chips at 125 Mchip/s) | 16 more cycles pass with clock_stable high (a drop goes back to the clock wait) |
+
+RATE follows a request one control cycle later, so it changes only while RST is already high. RST
+falls at least 280 cycles (5.6 us) after a request, and only once clock_stable has been high for 24
+cycles in a row; ready rises on the same edge. A new request in any phase drops ready on the edge that
+takes it and starts again from the start-up wait, so ready always answers the latest request.
+
+The timing contract with the clock source: it must lower clock_stable within 250 control cycles (5 us
+at 50 MHz) of a RATE change, and raise it only once the chip clock runs at the new frequency. If
+clock_stable falls while MAIZE is running, we treat it as a lost clock: RST rises and ready falls
+within four control cycles, then the clock wait and hold run again with RATE unchanged. The source
+should therefore lower clock_stable before it stops or disturbs the chip clock. rst_n forces RST high,
+ready low and RATE to 500 Mchip/s at once, and the sequence starts on the third clock edge after rst_n
+rises.
+
 ## Running
 
 The project needs `signoff`, the project's sign-off tool, on PATH. Its last line is the verdict:
 only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the
 pending list. It also needs ngspice (45 was used), the SKY130 kit under $PDK_ROOT (sky130A), KLayout's
-Python module (klayout.db), GNU make and Python 3 with numpy, scipy, matplotlib and pytest.
+Python module (klayout.db), GNU make and Python 3 with numpy, scipy, matplotlib and pytest. The
+control logic needs Icarus Verilog (13 was used), Yosys with read_slang, OpenROAD and the
+OpenROAD-flow-scripts under $FLOW_HOME.
 
 ```
 make chip     # the main job: chip bench at tt, 500 Mchip/s, 128 chips, and build/chip_tt.png
@@ -154,6 +197,12 @@ on a 500 Mchip/s run); the row lines it prints are the verdict.
 Longer runs are make targets outside CI: `make crossed` runs one short bench a block at the crossed
 corners (doc/corners.md), `make rails` runs the chip bench with the register's rail resistance at
 ss_cold, and `make oppoints` rewrites the operating-point table in doc/operating_points.md.
+`make logic` runs maize_ctrl's Icarus testbench and reset test, and `make flow` builds it with the
+stock OpenROAD flow (about 3 min) in build/flow/. `make datasheet` makes the datasheet's curves from
+its own chip runs at tt and model runs at ss_cold and ss_hot (about 25 min), and fills its electrical
+table from the last sign-off record. `signoff sim signoff/maize.toml model --corner ss_cold` runs the
+model bench at one corner (about 8 min), and `signoff sim signoff/maize.toml model_blocks --corner
+ss_cold` its block runs alone (under a minute); the chip-error model document describes both.
 
 Run times, on this project's 8-core machine, from the same CI run. The whole CI (.ci/run on a clean
 clone, empty HOME) took 65.3 min of wall time. The chip runs alone took 292 CPU-min. The longest run was
@@ -172,8 +221,10 @@ the nodes its figures read, and the register is drawn with as few fingers as its
 | spice/ | one block a file, and maize_top.spice |
 | benches/ | ngspice decks, one a bench |
 | layout/ | maize_lfsr.py (the drawn register) and the script that draws its PNG |
-| maize/ | reference, waveform reader, measurements, plots |
+| maize/ | reference, waveform reader, measurements, the model and its block runs, the spectrum, plots |
+| rtl/ | maize_ctrl.sv, its testbenches and the script that runs them in Icarus |
+| flow/ | the OpenROAD flow's configuration, constraints, run script and report |
 | tests/ | pytest; tests/cases/ holds inputs the project writes; tests/faults/ the planted faults |
 | signoff/ | maize.toml, maize_lfsr.toml, the locked limits and pending |
 | sweeps/ | the crossed-corner configuration run by `make crossed` |
-| doc/ | design review, corners, operating points, wire estimates, design failure notes |
+| doc/ | datasheet, chip-error model, design review, corners, operating points, wire estimates, design failure notes, the attempts on an unmet case |
