@@ -91,7 +91,51 @@ the new rate. A slower control clock makes every wait longer.
 
 ## Minimum supply
 
+The register stops at 500 Mchip/s when the supply falls far enough that CK's high level and the latch
+tails' Vds run out. Stage 3's master goes first: as rstin's idle output shrinks, its reset pair takes
+enough of the master's current to hold it at 1, and the code stops. The model takes each latch's
+margin (its input at the instant it closes) from a flip-flop run of the real bias, clock input, reset
+input and latches at each supply, the read pairs' offset spread from 48 separately drawn latches, and
+the clock jitter as an estimate from .noise, and finds the supply where half of its mismatch draws fail
+a 64-chip run. The transistors' Vmin comes from chip-bench runs of 64 chips on the extracted register,
+bisected to 10 mV.
+
+| Corner | Model Vmin | Transistors work / fail | Difference (limit 40 mV) | Offset sigma | Swing at 1.62 V | Jitter (estimate) |
+|---|---|---|---|---|---|---|
+| ss_cold | 1.285 V | 1.29 / 1.28 V | 0 mV | 9.9 mV | 310 mV | 0.73 ps rms |
+| ss_hot | 1.215 V | 1.22 / 1.21 V | 0 mV | 9.8 mV | 307 mV | 0.76 ps rms |
+
+From the model bench's runs of 2026-12-20 (`signoff sim signoff/maize.toml model`, one corner each).
+The margins jump from about -500 mV (a stuck latch) to +230 mV or more within one 10 mV step, against
+an offset sigma of 10 mV, so mismatch does not spread the Vmin and the two figures fall in the same
+step. The model covers 500 Mchip/s only; at 125 Mchip/s the transistors ran without error at 1.5 V at
+both slow corners (low_supply_125).
+
 ## Curves
+
+Chip-error probability of a 64-chip run against supply, 500 Mchip/s (model, with the transistors'
+Vmin from the extracted register marked):
+
+![chip-error probability](datasheet_probability.png)
+
+The 1023-chip spectrum at both rates (model, rectangular chips). The envelope has its nulls at the
+carrier plus and minus the chip rate, and the lines are spaced by the chip rate over 1023 (489 kHz at
+500 Mchip/s, 122 kHz at 125 Mchip/s). The carrier line of a balanced modulator is -60.2 dBc, since
+the code has one more 1 than 0s; the transistors' imbalance keeps it between -68.3 and -56.7 dBc over
+the four corners and twelve mismatch samples (carrier bench, schematic).
+
+![spectrum](datasheet_spectrum.png)
+
+Buffer output (PNP-PNN) and RF output (RFP-RFN) at tt, 1.8 V (extracted register, chip bench of 32
+chips, `make datasheet`):
+
+![500 Mchip/s](datasheet_wave_500.png)
+
+![125 Mchip/s](datasheet_wave_125.png)
+
+Power against supply at tt (extracted register, the same runs):
+
+![power](datasheet_power.png)
 
 ## Layout
 
