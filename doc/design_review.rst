@@ -78,7 +78,8 @@ built yet names the part that will carry it; that part is on the pending list (s
      - The CI budget left out the Vmin search and the planted faults.
      - costs margin
      - Vmin search at 500 Mchip/s over 64 chips around the model's Vmin; faults on short benches.
-     - CPU time of one chip run and the CI wall time in the README; the model bench is not built yet.
+     - CPU time of one chip run and the CI wall time in the README; the model bench's search takes five
+       chip runs of 64 chips in three rounds at each slow corner (model_vmin).
    * - C1
      - From 500 to 125 Mchip/s, maize_ctrl releases RST while the external clock still runs at
        500 MHz; quartered tails then miss the 2 ns feedback path and the register can reach all zeros,
@@ -86,7 +87,10 @@ built yet names the part that will carry it; that part is on the pending list (s
      - blocks
      - maize_ctrl gets a clock-stable input and holds RST until the chip clock has run at the new rate
        for at least ten periods.
-     - Not built yet: maize_ctrl and its self-checking bench (pending).
+     - maize_ctrl's testbench (logic_bench) checks on every cycle that RST falls only after
+       clock_stable has been high for the whole count, against a reference model, with clock_stable
+       dropping in every phase; the planted fault ctrl_early_release (the count not cleared) is
+       caught by it.
    * - C2
      - A start-up figure taken against the swing's own final value passes a loop that settles at the
        wrong swing or never starts.
@@ -100,7 +104,8 @@ built yet names the part that will carry it; that part is on the pending list (s
      - blocks
      - Any new request drops ready at once, keeps RST high, sets RATE and restarts the full wait;
        ready answers the latest request only.
-     - Not built yet: maize_ctrl's bench with requests in every state (pending).
+     - maize_ctrl's testbench (logic_bench) with requests in every phase, back-to-back and repeated,
+       and a coverage count that fails on any phase without a request.
 
 Review of the first whole circuit and of the floorplan
 ------------------------------------------------------
@@ -308,3 +313,55 @@ register from Magic's capacitance extraction with the other blocks as schematics
      - blocks
      - The OR stays single-level: a latch with a set pair (D14).
      - Reset bench.
+
+Findings while building the model, the control logic and the datasheet
+----------------------------------------------------------------------
+
+These were found by the runs and tests named in each row while the last parts were built, not by a
+separate review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - M1
+     - A model fed by a plain toggling flip-flop puts Vmin at ss_hot far too low: the flip-flop still
+       toggled at 1.2 V with about 285 mV of margin, while the chip bench fails at 1.21 V because stage
+       3's master is held at 1 by its idle reset pair as rstin's output shrinks.
+     - blocks
+     - The model's flip-flop run includes rstin and stage 3's master with its reset pair, and takes
+       the least margin of four kinds of latch (the chip-error model document).
+     - model_vmin at ss_cold and ss_hot.
+   * - M2
+     - The chip and rails decks ran their transient twice, because `.meas` lines in the netlist make
+       ngspice in batch mode repeat the analysis after the control block's run.
+     - costs margin
+     - The measurements moved into the control block (design failure note "Chip bench simulated
+       twice").
+     - One "Initial Transient Solution" in each chip run's log.
+   * - M3
+     - A rate change and the rise of RST on one control edge would let RATE move while RST is still
+       low at the analog pins.
+     - blocks
+     - RATE follows a request one control cycle later, so it moves only under RST.
+     - logic_bench (contract check: RATE constant while ready, RST high before RATE moves).
+   * - M4
+     - clock_stable falling while MAIZE runs at the requested rate leaves ready high on a stopped or
+       wrong chip clock.
+     - blocks
+     - maize_ctrl treats it as a lost clock: RST rises and ready falls, then the clock wait and hold
+       run again with RATE unchanged.
+     - logic_bench (clock_stable drops in every phase, counted by the coverage points).
+   * - M5
+     - The start-up bench's 5% band around 0.2*VDD is missed at the crossed corner ff, high R and C,
+       -40 C, 1.98 V, 125 Mchip/s (hold phase 5.4 to 5.6% high).
+     - minor
+     - Out of reach after three attempts (a trimmed divider, a longer tail, more loop gain), each of
+       which moved another crossing or the loop margin out. Every chip run at the crossing has no
+       error. Kept as unmet in the pending list with its best figure.
+     - make crossed (start-up at the crossed corners).
