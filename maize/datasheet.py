@@ -3,6 +3,7 @@
 import argparse
 import csv
 import re
+import statistics
 import sys
 from pathlib import Path
 
@@ -32,7 +33,7 @@ TABLE_ROWS = [
     ("mismatch_64", "Chip errors in 64 chips, 1.62 V, mismatch samples", "chips", "extracted"),
     ("carrier_phase", "Carrier phase between code states, 500 Mchip/s", "deg", "schematic"),
     ("carrier_phase_125", "Carrier phase between code states, 125 Mchip/s", "deg", "schematic"),
-    ("residual_carrier", "Residual carrier", "dBc", "model"),
+    ("residual_carrier", "Residual carrier, 500 Mchip/s", "dBc", "model, from schematic phasors"),
     ("loop_stability", "Phase margin of the replica-bias loop", "deg", "schematic"),
     ("startup", "Start-up, supply ramp to latch swing in band", "us", "schematic"),
     ("race_margin", "Race margin in the register", "ps", "extracted"),
@@ -62,21 +63,31 @@ def read_values(path):
     return rows
 
 
+def rate_of(where):
+    """Chip rate (Mchip/s) named in a sign-off 'where', or None."""
+    match = re.search(r"chip_rate=([0-9.]+)", where)
+    return None if match is None else float(match.group(1))
+
+
 def electrical_table(rows, run):
-    """Markdown table of least, typical (tt where there is one) and greatest value of each row."""
+    """Markdown table of least, typical (median at tt) and greatest value of each row, a line per chip rate."""
     lines = [f"From {run}.", "",
-             "| Parameter | Min | Typ | Max | Unit | Netlist |",
-             "|---|---|---|---|---|---|"]
+             "| Parameter | Rate (Mchip/s) | Min | Typ | Max | Unit | Netlist |",
+             "|---|---|---|---|---|---|---|"]
     for name, parameter, unit, netlist in TABLE_ROWS:
         values = rows.get(name)
         if not values:
-            lines.append(f"| {parameter} | not measured | | | {unit} | {netlist} |")
+            lines.append(f"| {parameter} | | not measured | | | {unit} | {netlist} |")
             continue
-        numbers = [value for _, value in values]
-        typical = [value for where, value in values if where.startswith("tt")]
-        typ = f"{typical[0]:.4g}" if typical else ""
-        lines.append(f"| {parameter} | {min(numbers):.4g} | {typ} | {max(numbers):.4g} | {unit} "
-                     f"| {netlist} |")
+        rates = sorted({rate_of(where) for where, _ in values}, key=lambda rate: -(rate or 0))
+        for rate in rates:
+            numbers = [value for where, value in values if rate_of(where) == rate]
+            typical = [value for where, value in values
+                       if rate_of(where) == rate and where.startswith("tt")]
+            typ = f"{statistics.median(typical):.5g}" if typical else ""
+            shown = "" if rate is None else f"{rate:g}"
+            lines.append(f"| {parameter} | {shown} | {min(numbers):.5g} | {typ} | {max(numbers):.5g} "
+                         f"| {unit} | {netlist} |")
     return "\n".join(lines)
 
 

@@ -18,8 +18,18 @@ def test_table_takes_least_typical_and_greatest(tmp_path):
                    "power_500,ff_cold chip_rate=500.0,42.9,mW,extracted\n")
     table = datasheet.electrical_table(datasheet.read_values(values), "run X")
     line = next(line for line in table.splitlines() if line.startswith("| Power at 500"))
-    assert line.split("|")[2:5] == [" 24 ", " 31.4 ", " 42.9 "]
-    assert "| Power at 125 Mchip/s | not measured |" in table
+    assert line.split("|")[2:6] == [" 500 ", " 24 ", " 31.4 ", " 42.9 "]
+    assert "| Power at 125 Mchip/s | | not measured |" in table
+
+
+def test_table_splits_rows_by_rate(tmp_path):
+    values = write(tmp_path / "values.csv", "row,where,value,unit,netlist\n"
+                   "spike,tt chip_rate=500 chips=128,2.23,%,x\n"
+                   "spike,tt chip_rate=125 chips=128,1.65,%,x\n"
+                   "spike,ss_cold chip_rate=500 chips=128,3.09,%,x\n")
+    table = datasheet.electrical_table(datasheet.read_values(values), "run X").splitlines()
+    spikes = [line.split("|")[2:6] for line in table if line.startswith("| Clock-edge spike")]
+    assert spikes == [[" 500 ", " 2.23 ", " 2.23 ", " 3.09 "], [" 125 ", " 1.65 ", " 1.65 ", " 1.65 "]]
 
 
 def test_garbled_value_names_file_and_line(tmp_path):

@@ -23,9 +23,9 @@ LOP/LON (50 ohm) ─► MIM ─────────────────�
 
 ## Results
 
-Figures from the CI run of 2026-12-20 on commit e31fa72 ("Crossed corners recorded"), `make test` on a
-clean clone with an empty HOME: `signoff run` on signoff/maize_lfsr.toml (SIGNOFF PASS) and on
-signoff/maize.toml (SIGNOFF OPEN: every item that failed is on the pending list). The chip, race and
+Figures from the CI run of 2026-12-20 on commit 2d38487 ("Datasheet: minimum supply and the main
+curves"), `make test` on a clean clone with an empty HOME: `signoff run` on signoff/maize_lfsr.toml
+and on signoff/maize.toml, both SIGNOFF PASS. The chip, race and
 reset benches run the drawn register from its capacitance extraction (extracted) with the other blocks
 as schematics; the loop, start-up, skew and
 phase benches have no register in them (schematic). Each chip run is 128 chips with the corner's own
@@ -42,7 +42,7 @@ supply and a maximum time step of 40 ps. One bench at one corner gives the same 
 | buffer_swing (extracted, mVppd; row at ss 500) | 450 min | 975 | 1058 | 860 | 946 | 871 | 910 | 1104 | 1224 |
 | power (extracted, mW; rows at tt) | 32 / 17 | 31.42 | 14.33 | 23.96 | 11.63 | 23.28 | 11.35 | 42.94 | 18.45 |
 | loop_stability (schematic, phase margin, deg) | 45 min | 72.9 | 54.4 | 70.2 | 52.7 | 79.9 | 58.1 | 66.8 | 49.0 |
-| startup (schematic, us to the 5% band, latches and replica) | 5 max | 1.39 | 1.61 | 1.41 | 1.69 | 1.55 | 1.69 | 1.28 | 1.56 |
+| startup (schematic, us to the 5% band, latches and replica) | 5 max | 1.39 | 1.60 | 1.41 | 1.69 | 1.55 | 1.69 | 1.28 | 1.56 |
 | reset_start (extracted, own row, stages off) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 In the same run:
@@ -63,14 +63,28 @@ In the same run:
   both rates. loop_sign (own row): the loop gain's phase at 10 Hz is within 0.002 deg of 0 everywhere.
 - spike_ff_hot_low and chip_errors_ff_hot_low (extracted, own rows at ff, 85 C, 1.62 V): 2.45% and 0.
 - low_supply_125 (stretch, extracted): 0 chip errors at 1.5 V, 125 Mchip/s, at ss_cold and ss_hot.
-- The planted faults: lvtn off the read and hold island is caught by LVS; the OTA's inputs swapped
-  is caught by loop_stability.
-- model_vmin, residual_carrier and the logic and flow rows are not measured: the model, the carrier
-  bench and the control logic are not built yet (signoff/pending).
+- model_vmin (model against the extracted register, at most 40 mV): the model's Vmin is 1.285 V at
+  ss_cold and 1.215 V at ss_hot; the chip bench (500 Mchip/s, 64 chips) works at 1.29 and 1.22 V and
+  fails at 1.28 and 1.21 V, so the difference is 0 mV at both. The model's margins jump from a stuck
+  latch's -500 mV to +230 mV or more within one 10 mV step, so the two Vmins land in the same step.
+  Block figures at 1.62 V: read-pair offset sigma 9.9 and 9.8 mV, latch swing 309.5 and 306.8 mV,
+  least margin 305.5 and 291.3 mV, clock jitter 0.73 and 0.76 ps rms (an estimate from .noise).
+- model_swing (own row, at least 280 mV, the model's flip-flop block run): 306.8 mV (ss_hot) to
+  371.0 mV (ff_cold).
+- residual_carrier (stretch, model from schematic phasors, at most -30 dBc): -68.3 to -56.7 dBc over
+  twelve mismatch samples at each of the four corners; -60.2 dBc is the balanced modulator's floor,
+  since the code has one more 1 than 0s.
+- logic_bench and logic_reset (Icarus): 0 failures and 0 unknown outputs. flow_violations, flow_setup
+  and flow_hold (OpenROAD on sky130hd, slow and fast corners, 5% derate): 0 violations, worst setup
+  slack 13.02 ns and worst hold slack 0.185 ns at a 20 ns control clock.
+- The planted faults: lvtn off the read and hold island is caught by LVS; the OTA's inputs swapped is
+  caught by loop_stability; a swing-reference divider unit drawn 48 um in place of 84 um is caught by
+  model_swing, which shows the model's swing falling to 63 to 225 mV (ss_cold 182 mV against 310 mV);
+  the clock-stable count not cleared in maize_ctrl is caught by logic_bench (40413 failures).
 
-The whole list of rows, with the ones still open, is printed by `make test`; what is not met yet
-stands in signoff/pending with its reason. The crossed corners are in doc/corners.md, and one of them
-(start-up at ff with high R and C, 125 Mchip/s) stands in signoff/pending.
+The whole list of rows is printed by `make test`. The crossed corners are in doc/corners.md, and one
+of them (start-up at ff with high R and C, 125 Mchip/s) stands in signoff/pending as unmet, with three
+recorded attempts.
 
 ## Status
 
@@ -204,15 +218,17 @@ table from the last sign-off record. `signoff sim signoff/maize.toml model --cor
 model bench at one corner (about 8 min), and `signoff sim signoff/maize.toml model_blocks --corner
 ss_cold` its block runs alone (under a minute); the chip-error model document describes both.
 
-Run times, on this project's 8-core machine, from the same CI run. The whole CI (.ci/run on a clean
-clone, empty HOME) took 65.3 min of wall time. The chip runs alone took 292 CPU-min. The longest run was
-the stretch row's ss_cold chip run at 125 Mchip/s and 1.5 V, 1858 s of ngspice. Among the binding rows
-the longest was the ss_cold chip run at 125 Mchip/s, 1732 s; a 500 Mchip/s chip run of 128 chips took
-341 to 444 s. The 2.45 GHz carrier sets the time step, so a 125 Mchip/s record costs four times a 500
-Mchip/s one, and the extracted register costs about 2.15 times its schematic (it has 492 MOSFETs
-against about 220 device instances). CI is therefore over the specification's aim of 30 minutes, and
-the 125 Mchip/s chip runs are over 20 minutes each. Every transient deck already runs KLU, saves only
-the nodes its figures read, and the register is drawn with as few fingers as its matching allows.
+Run times, on this project's 8-core machine, from the same CI run, while one other single-thread
+ngspice run (the cosimulation) shared the machine. The whole CI (.ci/run on a clean clone, empty HOME)
+took 53.4 min of wall time, against the specification's aim of 30 minutes. The 35 chip runs took 168
+CPU-min. A 500 Mchip/s chip run of 128 chips took 214 to 263 s and one of 64 chips 136 to 167 s; a
+125 Mchip/s run took 722 to 932 s, and the longest run was the stretch row's at ss_cold and 1.5 V,
+1184 s. The model bench took 13.0 min at ss_cold and 11.4 min at ss_hot (five chip runs of 64 chips in
+three rounds each), and the flow 4.2 min. Until this run every chip run simulated its transient twice
+(design failure note "Chip bench simulated twice"), so the times recorded before it are about double.
+The 2.45 GHz carrier sets the time step, so a 125 Mchip/s record costs four times a 500 Mchip/s one,
+and the extracted register costs about 2.15 times its schematic (492 MOSFETs against about 220 device
+instances). Every transient deck runs KLU and saves only the nodes its figures read.
 
 ## Repository
 

@@ -59,10 +59,36 @@ Corners of the sign-off: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C)
 
 ## Electrical characteristics
 
-Least, typical (tt) and greatest value of each row over the corners, both rates where the row runs at
-both, and the mismatch samples where the row has them.
+Least, typical and greatest value of each row over the corners and the mismatch samples where the row
+has them, a line for each chip rate at which it runs. Typical is the median at tt, blank where the row
+does not run at tt.
 
 <!-- electrical table: written by `make datasheet` (maize/datasheet.py) -->
+From the CI run of 2026-12-20 on commit 2d38487 (`signoff run signoff/maize.toml` in `make test`, clean clone, empty HOME).
+
+| Parameter | Rate (Mchip/s) | Min | Typ | Max | Unit | Netlist |
+|---|---|---|---|---|---|---|
+| Chip errors in 128 chips after reset | 500 | 0 | 0 | 0 | chips | extracted |
+| Chip errors in 128 chips after reset | 125 | 0 | 0 | 0 | chips | extracted |
+| Buffer transitions crossing zero more than once | 500 | 0 | 0 | 0 | transitions | extracted |
+| Buffer transitions crossing zero more than once | 125 | 0 | 0 | 0 | transitions | extracted |
+| Clock-edge spike or reversal at PNP-PNN | 500 | 1.8702 | 2.2304 | 3.0899 | % of swing | extracted |
+| Clock-edge spike or reversal at PNP-PNN | 125 | 1.5595 | 1.646 | 2.8322 | % of swing | extracted |
+| Buffer swing, differential peak-to-peak | 500 | 860.17 |  | 871.1 | mV | extracted |
+| Power at 500 Mchip/s | 500 | 31.418 | 31.418 | 31.418 | mW | extracted |
+| Power at 125 Mchip/s | 125 | 14.329 | 14.329 | 14.329 | mW | extracted |
+| Chip errors in 64 chips, 1.62 V, mismatch samples | 500 | 0 |  | 0 | chips | extracted |
+| Carrier phase between code states, 500 Mchip/s |  | 179.98 | 180 | 180.04 | deg | schematic |
+| Carrier phase between code states, 125 Mchip/s | 125 | 179.99 | 180 | 180.01 | deg | schematic |
+| Residual carrier, 500 Mchip/s |  | -68.257 | -60.098 | -56.663 | dBc | model, from schematic phasors |
+| Phase margin of the replica-bias loop | 500 | 66.762 | 72.877 | 79.942 | deg | schematic |
+| Phase margin of the replica-bias loop | 125 | 48.979 | 54.374 | 58.134 | deg | schematic |
+| Start-up, supply ramp to latch swing in band | 500 | 1.2839 | 1.3859 | 1.547 | us | schematic |
+| Start-up, supply ramp to latch swing in band | 125 | 1.5634 | 1.6046 | 1.6916 | us | schematic |
+| Race margin in the register | 500 | 119.49 |  | 159.14 | ps | extracted |
+| Dead time between master and slave read windows | 500 | 47.571 |  | 70.011 | ps | schematic |
+| Dead time between master and slave read windows | 125 | 129.22 |  | 214.8 | ps | schematic |
+| Model Vmin against the transistors' Vmin |  | 0 |  | 0 | mV | model and extracted |
 <!-- end of electrical table -->
 
 ## Reset and rate change
@@ -105,7 +131,7 @@ bisected to 10 mV.
 | ss_cold | 1.285 V | 1.29 / 1.28 V | 0 mV | 9.9 mV | 310 mV | 0.73 ps rms |
 | ss_hot | 1.215 V | 1.22 / 1.21 V | 0 mV | 9.8 mV | 307 mV | 0.76 ps rms |
 
-From the model bench's runs of 2026-12-20 (`signoff sim signoff/maize.toml model`, one corner each).
+From the model bench in the CI run of 2026-12-20 on commit 2d38487.
 The margins jump from about -500 mV (a stuck latch) to +230 mV or more within one 10 mV step, against
 an offset sigma of 10 mV, so mismatch does not spread the Vmin and the two figures fall in the same
 step. The model covers 500 Mchip/s only; at 125 Mchip/s the transistors ran without error at 1.5 V at
@@ -114,7 +140,7 @@ both slow corners (low_supply_125).
 ## Curves
 
 Chip-error probability of a 64-chip run against supply, 500 Mchip/s (model, with the transistors'
-Vmin from the extracted register marked):
+Vmin from the extracted register marked; the model bench's records from the same CI run):
 
 ![chip-error probability](datasheet_probability.png)
 
@@ -122,7 +148,7 @@ The 1023-chip spectrum at both rates (model, rectangular chips). The envelope ha
 carrier plus and minus the chip rate, and the lines are spaced by the chip rate over 1023 (489 kHz at
 500 Mchip/s, 122 kHz at 125 Mchip/s). The carrier line of a balanced modulator is -60.2 dBc, since
 the code has one more 1 than 0s; the transistors' imbalance keeps it between -68.3 and -56.7 dBc over
-the four corners and twelve mismatch samples (carrier bench, schematic).
+the four corners and twelve mismatch samples (carrier bench, schematic phasors, same CI run).
 
 ![spectrum](datasheet_spectrum.png)
 
