@@ -6,7 +6,7 @@ LFSR_CONFIG = signoff/maize_lfsr.toml
 GDS = build/gds/maize_lfsr.gds
 CHIP_RUN = build/chip_tt
 
-.PHONY: chip test pytest signoff layout clean oppoints crossed rails logic flow datasheet
+.PHONY: chip test pytest signoff layout clean oppoints crossed rails logic flow datasheet cosim
 
 # chip bench at tt, 500 Mchip/s, 128 chips, then a plot of PNP-PNN and RFP-RFN
 # signoff sim judges every chip row on the run it is given, so rows of other conditions (power_125,
@@ -89,3 +89,10 @@ datasheet: layout
 		$(DATASHEET_MODEL)/ss_hot
 	$(PYTHON) -m maize.spectrum doc/datasheet_spectrum.png
 	$(PYTHON) -m maize.datasheet table $(VALUES) doc/datasheet.md --run "$(VALUES_RUN)"
+
+# maize_ctrl in Icarus through d_cosim, driving the whole circuit at tt through one change from 500
+# to 125 Mchip/s (carrier off), then the code after each release against the reference; hours, outside CI
+cosim: layout
+	mkdir -p build/cosim
+	iverilog -g2012 -o build/cosim/maize_ctrl_cosim.vvp rtl/maize_ctrl.sv rtl/maize_ctrl_cosim.sv
+	$(SIGNOFF) sim $(CONFIG) cosim --corner tt --samples 0 -j 1 --out build/cosim/run

@@ -5,11 +5,13 @@
 * control sequence
 * rst_n rises after the third control edge, and the controller acts from the third edge after
 * that (edge 5, counting from 0). RST falls once the start-up wait, the run of stable clock and
-* the hold are over. The control clock starts 2.5 ns late so that both releases of RST fall well
-* between chip clock edges and the code's latency is defined. A release inside the retiming
-* aperture is left to the reset bench.
+* the hold are over.
+* The control clock's phase puts both releases of RST well between chip clock edges (0.44 and
+* 0.33 of a chip period after them), so the code's latency is defined, and keeps the controller's
+* output edges clear of the register's switching at 125 Mchip/s (0.3 to 1.3 ns after each chip
+* clock edge at tt). A release inside the retiming aperture is left to the reset bench.
 .param control_period=20n
-.param first_edge=2.5n
+.param first_edge=1.8n
 .param startup=256
 .param stable_run=8
 .param hold=16
@@ -25,18 +27,23 @@ Vdd VDD 0 {vdd}
 Iref VDD IREF 50u
 Rref VDD IREF 1meg
 
-* control clock, power-up reset and the request for 125 Mchip/s, one control cycle wide
-Vclock clock 0 pulse(0 {vdd} {first_edge-tedge/2} {tedge} {tedge} {control_period/2-tedge} {control_period})
+* control clock, 50 MHz with 100 ps edges
+* The clock comes from a smooth source that sets no breakpoints. A pulse source here stopped two
+* runs with a time step too small, both at the start of its 384th falling edge (7.67 us).
+Bclock clock 0 V={vdd/2}*(1+tanh(70*sin(2*pi*(time-{first_edge})/{control_period})))
+
+* power-up reset and the request for 125 Mchip/s, one control cycle wide
 Vrstn rstn 0 pwl(0 0 {rstn_rise-tedge/2} 0 {rstn_rise+tedge/2} {vdd})
 Vrequest request 0 pwl(0 0 {request_edge-control_period/2-tedge/2} 0 {request_edge-control_period/2+tedge/2} {vdd}
 + {request_edge+control_period/2-tedge/2} {vdd} {request_edge+control_period/2+tedge/2} 0)
 Vrequest_rate request_rate 0 0
 
 * maize_ctrl and the clock source's model
+* Outputs move 1 ns after the control edge, about a standard-cell block's clock-to-output and pad delay.
 .model cmos_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 Ainputs [clock rstn request request_rate] [clock_d rstn_d request_d request_rate_d] cmos_in
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/maize_ctrl_cosim.vvp"]
-+ delay=100p
++ delay=1n
 Acontrol [clock_d rstn_d request_d request_rate_d] [rst_d rate_d ready_d stable_d select_d] controller
 .model cmos_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=300p t_fall=300p)
 Aoutputs [rst_d rate_d ready_d stable_d select_d] [rsts rates ready stable select] cmos_out

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from maize import chips, post, reference
-from maize.measure import CLOCK_TOLERANCE, MeasurementError, bench_clock, falling_crossings, rising_crossings
+from maize.measure import (CLOCK_TOLERANCE, MeasurementError, bench_clock, falling_crossings,
+                           rising_crossings)
 from maize.wavefile import read
 
 COLUMNS = ["clk", "rst_n", "bclk", "rst", "rate", "ready", "clock_stable", "ck", "ckb", "pnp", "pnn",
