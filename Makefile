@@ -90,9 +90,11 @@ datasheet: layout
 	$(PYTHON) -m maize.spectrum doc/datasheet_spectrum.png
 	$(PYTHON) -m maize.datasheet table $(VALUES) doc/datasheet.md --run "$(VALUES_RUN)"
 
-# maize_ctrl in Icarus through d_cosim, driving the whole circuit at tt through one change from 500
-# to 125 Mchip/s (carrier off), then the code after each release against the reference; hours, outside CI
-cosim: layout
+# maize_ctrl in Icarus through d_cosim, driving the whole circuit at tt (schematic register, carrier
+# off) through one change from 500 to 125 Mchip/s, then the code after each release against the
+# reference; about an hour, outside CI
+cosim:
 	mkdir -p build/cosim
-	iverilog -g2012 -o build/cosim/maize_ctrl_cosim.vvp rtl/maize_ctrl.sv rtl/maize_ctrl_cosim.sv
-	$(SIGNOFF) sim $(CONFIG) cosim --corner tt --samples 0 -j 1 --out build/cosim/run
+	iverilog -g2012 -Wall -s maize_ctrl_cosim -o build/cosim/maize_ctrl_cosim.vvp rtl/maize_ctrl.sv \
+		rtl/maize_ctrl_cosim.sv
+	$(SIGNOFF) sim $(CONFIG) cosim --corner tt --schematic --samples 0 -j 1 --out build/cosim/run

@@ -6,8 +6,8 @@
 * rst_n rises after the third control edge, and the controller acts from the third edge after
 * that (edge 5, counting from 0). RST falls once the start-up wait, the run of stable clock and
 * the hold are over.
-* The control clock's phase puts both releases of RST well between chip clock edges (0.44 and
-* 0.33 of a chip period after them), so the code's latency is defined, and keeps the controller's
+* The control clock's phase puts both releases of RST well between chip clock edges (0.42 and
+* 0.34 of a chip period after them), so the code's latency is defined, and keeps the controller's
 * output edges clear of the register's switching at 125 Mchip/s (0.3 to 1.3 ns after each chip
 * clock edge at tt). A release inside the retiming aperture is left to the reset bench.
 .param control_period=20n

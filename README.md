@@ -211,6 +211,13 @@ on a 500 Mchip/s run); the row lines it prints are the verdict.
 Longer runs are make targets outside CI: `make crossed` runs one short bench a block at the crossed
 corners (doc/corners.md), `make rails` runs the chip bench with the register's rail resistance at
 ss_cold, and `make oppoints` rewrites the operating-point table in doc/operating_points.md.
+`make cosim` runs maize_ctrl in Icarus, through ngspice's d_cosim, against the whole circuit at tt
+with the schematic register and the carrier off. The controller takes the chip from power-up to ready
+at 500 Mchip/s and then, on request, to 125 Mchip/s, while a model of the clock source follows RATE as
+the contract asks. Its run of 2026-12-20 showed no chip error at PNP-PNN after either release (96
+chips at 500 and 75 at 125 Mchip/s, the reference shifted by one chip gives 49 and 36 errors) and no
+breach of the contract on RST, RATE and ready. It took 56 min of wall time on one ngspice thread. It
+has not been run with the extracted register.
 `make logic` runs maize_ctrl's Icarus testbench and reset test, and `make flow` builds it with the
 stock OpenROAD flow (about 3 min) in build/flow/. `make datasheet` makes the datasheet's curves from
 its own chip runs at tt and model runs at ss_cold and ss_hot (about 25 min), and fills its electrical
