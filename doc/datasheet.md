@@ -115,6 +115,12 @@ cycles and runs the clock wait and hold again, with RATE unchanged. The chip clo
 clock_stable within 250 control cycles of a RATE change and raise it only once the chip clock runs at
 the new rate. A slower control clock makes every wait longer.
 
+maize_ctrl was run in Icarus through ngspice's d_cosim against the whole circuit at tt (schematic
+register, carrier off), from power-up to ready at 500 Mchip/s and then through a request to
+125 Mchip/s, with a model of the clock source following RATE (`make cosim`, 2026-12-20). The code at
+PNP-PNN matched the reference after both releases (96 chips at 500 and 75 at 125 Mchip/s), and RST,
+RATE and ready kept the contract above.
+
 ## Minimum supply
 
 The register stops at 500 Mchip/s when the supply falls far enough that CK's high level and the latch

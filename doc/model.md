@@ -72,13 +72,14 @@ The chip bench (benches/chip.sp at 500 Mchip/s, 64 chips, the drawn register fro
 run first at the model's Vmin plus and minus 40 mV, both at once. A run works when chip_errors,
 rf_chip_errors and extra_crossings from maize.chips are all zero. If both ends agree, the pair steps
 40 mV outward, at most four times. The bracket is then split by two runs at a time until it is 10 mV
-wide, and the transistors' Vmin is its middle. The copy of the chip deck drops its .meas lines, which
-would make ngspice in batch mode run the whole transient twice.
+wide, and the transistors' Vmin is its middle.
 
 ## Results
 
-From `signoff sim` on a scratch configuration holding the model bench, 500 Mchip/s, 64 chips. Swing,
-margin, offset and jitter are at the corner's own supply (1.62 V).
+From `signoff sim` on a scratch configuration holding the model bench, 500 Mchip/s, 64 chips, the
+extracted register. Swing, margin, offset and jitter are at the corner's own supply (1.62 V). The CI
+run of 2026-12-20 on commit 2d38487 gave the same figures, with the bench taking 13.0 and 11.4 min on
+a loaded machine.
 
 | Corner | Model Vmin | Transistors work / fail | Difference | Offset sigma | Swing | Least margin | Jitter (estimate) | Wall time |
 |---|---|---|---|---|---|---|---|---|
