@@ -16,8 +16,8 @@ export CORE_AREA = 10 10 70 70
 export PLACE_DENSITY = 0.5
 
 # timing corners
-# The kit's hd Liberty sets nearest outside 1.62 to 1.98 V (ss at 1.60 V, ff at 1.95 V). The ss
-# cells at 1.60 V are slower at -40 C than at 100 C, so the cold set is the slow corner.
+# The kit's hd Liberty has no set at 1.62 or 1.98 V, so the nearest sets serve (ss at 1.60 V, ff at
+# 1.95 V). The ss cells at 1.60 V are slower at -40 C than at 100 C, so the cold set is the slow corner.
 SC_HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
