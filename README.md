@@ -225,17 +225,16 @@ table from the last sign-off record. `signoff sim signoff/maize.toml model --cor
 model bench at one corner (about 8 min), and `signoff sim signoff/maize.toml model_blocks --corner
 ss_cold` its block runs alone (under a minute); the chip-error model document describes both.
 
-Run times, on this project's 8-core machine, from the same CI run, while one other single-thread
-ngspice run (the cosimulation) shared the machine. The whole CI (.ci/run on a clean clone, empty HOME)
-took 53.4 min of wall time, against the specification's aim of 30 minutes. The 35 chip runs took 168
-CPU-min. A 500 Mchip/s chip run of 128 chips took 214 to 263 s and one of 64 chips 136 to 167 s; a
-125 Mchip/s run took 722 to 932 s, and the longest run was the stretch row's at ss_cold and 1.5 V,
-1184 s. The model bench took 13.0 min at ss_cold and 11.4 min at ss_hot (five chip runs of 64 chips in
-three rounds each), and the flow 4.2 min. Until this run every chip run simulated its transient twice
-(design failure note "Chip bench simulated twice"), so the times recorded before it are about double.
-The 2.45 GHz carrier sets the time step, so a 125 Mchip/s record costs four times a 500 Mchip/s one,
-and the extracted register costs about 2.15 times its schematic (492 MOSFETs against about 220 device
-instances). Every transient deck runs KLU and saves only the nodes its figures read.
+Run times, on this project's 8-core machine, from the last CI run (2026-12-20, commit ac7e9ea, which
+gave the same figures as the run on 2d38487 above). The whole CI (.ci/run on a clean clone, empty
+HOME) took 50.3 min of wall time, against the specification's aim of 30 minutes. The 35 chip runs took
+159 CPU-min. A 500 Mchip/s chip run of 128 chips took 222 to 264 s; a 125 Mchip/s run took 704 to
+918 s, and the longest run was the stretch row's at ss_cold and 1.5 V, 1066 s. The model bench took
+11.0 min at ss_cold and 9.3 min at ss_hot (five chip runs of 64 chips in three rounds each). Until
+these runs every chip run simulated its transient twice (design failure note "Chip bench simulated
+twice"), so the times recorded before them are about double. The 2.45 GHz carrier sets the time step,
+so a 125 Mchip/s record costs four times a 500 Mchip/s one, and the extracted register costs about 2.15
+times its schematic (492 MOSFETs against about 220 device instances). Every transient deck runs KLU and saves only the nodes its figures read.
 
 ## Repository
 
