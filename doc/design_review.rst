@@ -267,10 +267,12 @@ register from Magic's capacitance extraction with the other blocks as schematics
      - costs margin
      - KLU for every transient deck (the chip deck 1.85 times faster on the extraction), the skew
        bench at half its points, the drawn register with fewer, wider fingers where nothing is matched
-       (492 MOSFETs in the extraction instead of 861). The final CI run took 65.3 min of wall time,
-       the chip runs 292 CPU-min; the longest run, a 125 Mchip/s chip run at 1.5 V, took 1858 s. Not
-       met: CI stays over its 30-minute aim, and the 125 Mchip/s chip runs over 20 minutes each, since
-       the extracted register costs 2.15 times its schematic and no row may lose chips or samples.
+       (492 MOSFETs in the extraction instead of 861), and the chip deck's transient run once, not
+       twice (M2). The last CI run (2026-12-20, commit ed9ce14) took 49.0 min of wall time with the
+       model, carrier, logic and flow benches added; the chip runs of the run before it took 159
+       CPU-min, and the longest run, a 125 Mchip/s chip run at 1.5 V, 1066 s. Not met: CI stays over
+       its 30-minute aim, since the extracted register costs 2.15 times its schematic and no row may
+       lose chips or samples.
      - README, run times of the final CI run.
    * - D19
      - make chip met every tt row and still ended in make's Error 1, so the plot was never drawn.

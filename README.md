@@ -225,9 +225,9 @@ table from the last sign-off record. `signoff sim signoff/maize.toml model --cor
 model bench at one corner (about 8 min), and `signoff sim signoff/maize.toml model_blocks --corner
 ss_cold` its block runs alone (under a minute); the chip-error model document describes both.
 
-Run times, on this project's 8-core machine, from the last CI run (2026-12-20, commit ac7e9ea, which
-gave the same figures as the run on 2d38487 above). The whole CI (.ci/run on a clean clone, empty
-HOME) took 50.3 min of wall time, against the specification's aim of 30 minutes. The 35 chip runs took
+Run times, on this project's 8-core machine, from the CI run of 2026-12-20 on commit ac7e9ea, which
+gave the same figures as the run on 2d38487 above (the last run, on ed9ce14, gave them again in
+49.0 min). The whole CI (.ci/run on a clean clone, empty HOME) took 50.3 min of wall time, against the specification's aim of 30 minutes. The 35 chip runs took
 159 CPU-min. A 500 Mchip/s chip run of 128 chips took 222 to 264 s; a 125 Mchip/s run took 704 to
 918 s, and the longest run was the stretch row's at ss_cold and 1.5 V, 1066 s. The model bench took
 11.0 min at ss_cold and 9.3 min at ss_hot (five chip runs of 64 chips in three rounds each). Until

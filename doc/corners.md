@@ -26,10 +26,12 @@ At ff_highrc_cold and 125 Mchip/s the start-up bench never settled: the latches'
 ended 5.4 to 5.6% above 0.2*VDD, just outside the bench's 5% band, while the read-phase swing was
 within 1.6% and the replica within 2.0%. Every latch works there (the chip runs at that crossing have
 no error). Two offsets add up: the loop's DC gain of 12 to 19 dB leaves the replica about 2% high, and
-a latch's hold phase runs about 4% above its read phase because its tail sees more Vds in hold. The
-mend is to centre the latches, not the replica, on 0.2*VDD (a divider ratio off the five equal units,
-or a longer tail for output resistance, which changes the drawn latch). It is not done yet, so the case
-stands in signoff/pending as startup_ff_highrc_cold. Nothing else missed a row at any crossing.
+a latch's hold phase runs about 4% above its read phase because its tail sees more Vds in hold. Three
+attempts (a divider trimmed to centre the latches, a longer tail, more loop gain) each settled the
+crossing or came close but moved another crossing or the loop's phase margin out, and none was
+adopted; they are recorded in doc/attempts/. The spread of the two phases over the crossings is about
+9.5 to 9.7% against the band's 10%, so the mend is in the latch, which changes the drawn register.
+The case stands in signoff/pending as startup_ff_highrc_cold, unmet, with its best figure. Nothing else missed a row at any crossing.
 
 ## Results
 
