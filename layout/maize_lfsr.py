@@ -1,4 +1,5 @@
-# Draws maize_lfsr (latch, reset latch, XOR and the folded two-row core) into build/gds/maize_lfsr.gds.
+# Draws maize_lfsr (latch, reset latch, XOR and the folded two-row core) and the latch alone into
+# build/gds, or into the folder given.
 import os
 import sys
 
@@ -130,18 +131,28 @@ def contacts(count_span, size, pitch, margin):
     return [start + i * pitch for i in range(n)]
 
 
+def row_width(fingers, l, sd=SD):
+    return (fingers + 1) * sd + fingers * l
+
+
+def implants(cell, x1, y1, x2, y2, lvt=False, pmos=False):
+    box(cell, "psdm" if pmos else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    if lvt:
+        box(cell, "lvtn", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
+
+
 def mos_row(cell, tracks, x0, y0, w, l, strips, gates, sd_tracks, gate_tracks, gates_up,
-            dummy_track, lvt=False, pmos=False):
+            dummy_track, lvt=False, pmos=False, implanted=True):
     """One diffusion island of fingers. strips[i] and strips[i+1] flank gates[i]. sd_tracks and
     gate_tracks map nets to track y, or ("rail", y) for a strip run straight into a met1 rail.
+    A gate at ("met1", y) is contacted up to a met1 pad only, for the caller to join.
     A gate named None is an end dummy: its gate is tied to its outer strip, so it is shorted on
     every terminal and LVS drops it."""
     n = len(gates)
-    width = (n + 1) * SD + n * l
+    width = row_width(n, l)
     box(cell, "diff", x0, y0, x0 + width, y0 + w)
-    box(cell, "psdm" if pmos else "nsdm", x0 - 0.125, y0 - 0.125, x0 + width + 0.125, y0 + w + 0.125)
-    if lvt:
-        box(cell, "lvtn", x0 - 0.18, y0 - 0.18, x0 + width + 0.18, y0 + w + 0.18)
+    if implanted:
+        implants(cell, x0, y0, x0 + width, y0 + w, lvt, pmos)
     strip_x = [x0 + SD / 2 + i * (SD + l) for i in range(n + 1)]
     gate_x = [x0 + SD + l / 2 + i * (SD + l) for i in range(n)]
     licon_y = [y0 + c for c in contacts(w, 0.17, 0.34, 0.06)]
@@ -170,6 +181,9 @@ def mos_row(cell, tracks, x0, y0, w, l, strips, gates, sd_tracks, gate_tracks, g
     near = y0 if gates_up else y0 + w
     for i, (x, net) in enumerate(zip(gate_x, gates)):
         ty = dummy_track if net is None else gate_tracks[net]
+        local = isinstance(ty, tuple)
+        if local:
+            ty = ty[1]
         pad = max(l, 0.33)
         box(cell, "poly", x - l / 2, near - 0.13 * down, x + l / 2, ty)
         box(cell, "poly", x - pad / 2, ty - 0.165, x + pad / 2, ty + 0.165)
@@ -185,6 +199,9 @@ def mos_row(cell, tracks, x0, y0, w, l, strips, gates, sd_tracks, gate_tracks, g
             box(cell, "li", min(outer, x) - 0.165, ty - 0.165, max(outer, x) + 0.165, ty + 0.165)
             continue
         square(cell, "mcon", x, ty, 0.17)
+        if local:
+            square(cell, "met1", x, ty, 0.32)
+            continue
         via1(cell, x, ty)
         tracks.add(net, ty, x)
 
@@ -343,16 +360,53 @@ def rails(cell, x1, x2, vss_stacks=(), vdd_stacks=()):
     hline(cell, "met2", Y_RSWB, x1, x2)
 
 
-def tail_stack(cell, tracks, x0, w, drain):
-    """Tail on its side, four fingers of w at L=0.5. VSS strips join a bar on the left that runs into
-    the rail, drain strips a bar on the right that drops onto the tail track."""
-    left, right = x0 - 1.3, x0 + w + 0.6
-    ys = mos_stack(cell, x0, 2.0, w, 0.5, ["VSS", drain, "VSS", drain, "VSS"], Y_VBN,
-                   {"VSS": left, drain: right})
-    vline(cell, "met1", left, RAIL_VSS[1] - 0.1, ys[-1] + 0.13)
-    vline(cell, "met1", right, Y_TAILTRACK - 0.16, ys[-2] + 0.13)
-    via1(cell, right, Y_TAILTRACK)
-    tracks.add(drain, Y_TAILTRACK, right)
+def tail_row(cell, tracks, x0, fingers, drain):
+    """Tail fingers of W=5 at L=0.5, the replica's own geometry, gates up to the VBN line. VSS strips
+    run straight into the rail and drain strips drop onto the tail track."""
+    strips = ["VSS" if i % 2 == 0 else drain for i in range(fingers + 1)]
+    mos_row(cell, tracks, x0, 2.0, 5.0, 0.5, strips, ["VBN"] * fingers,
+            {"VSS": ("rail", RAIL_VSS[1]), drain: Y_TAILTRACK}, {"VBN": Y_VBN}, True, None)
+
+
+# matched rows: ABBA groups on islands of their own, VSS dummies between and at either end
+
+DUMMY_SD = 0.3
+DUMMY_WIDTH = row_width(1, 0.15, DUMMY_SD)
+ISLAND_GAP = 0.3
+Y_DUMMY_VSS = 25.575
+
+
+def vss_dummy(cell, x0, y0, w):
+    """A finger on strips of its own with every terminal on VSS. Its gate is contacted under the
+    island and its strips climb on li to the VSS line above."""
+    xg = x0 + DUMMY_SD + 0.075
+    yg = y0 - 0.3
+    box(cell, "diff", x0, y0, x0 + DUMMY_WIDTH, y0 + w)
+    box(cell, "poly", xg - 0.075, yg, xg + 0.075, y0 + w + 0.13)
+    square(cell, "poly", xg, yg, 0.33)
+    square(cell, "licon", xg, yg, 0.17)
+    square(cell, "npc", xg, yg, 0.37)
+    for x in (x0 + DUMMY_SD / 2, x0 + DUMMY_WIDTH - DUMMY_SD / 2):
+        for y in contacts(w, 0.17, 0.34, 0.06):
+            square(cell, "licon", x, y0 + y, 0.17)
+        square(cell, "mcon", x, Y_DUMMY_VSS, 0.17)
+    box(cell, "li", x0 - 0.015, yg - 0.165, x0 + DUMMY_WIDTH + 0.015, Y_DUMMY_VSS + 0.165)
+
+
+def matched_row(cell, tracks, x0, y0, w, groups, sd_tracks, gate_tracks, lvt=False):
+    """ABBA groups of L=0.15 fingers, each group on its own island. The VSS line runs from the cell's
+    left-edge VSS strip across the dummies' contacts."""
+    x = x0
+    for strips, gates in groups:
+        vss_dummy(cell, x, y0, w)
+        x += DUMMY_WIDTH + ISLAND_GAP
+        mos_row(cell, tracks, x, y0, w, 0.15, strips, gates, sd_tracks, gate_tracks, True, None,
+                implanted=False)
+        x += row_width(len(gates), 0.15) + ISLAND_GAP
+    vss_dummy(cell, x, y0, w)
+    x += DUMMY_WIDTH
+    implants(cell, x0, y0, x, y0 + w, lvt)
+    box(cell, "met1", 0.13, Y_DUMMY_VSS - 0.115, x, Y_DUMMY_VSS + 0.115)
 
 
 def output_half(cell, tracks, qp, qn):
@@ -424,7 +478,7 @@ def draw_latch():
     cell = layout.create_cell("maize_latch")
     tracks = Tracks()
     rails(cell, 0.0, W, VSS_STACKS, VDD_STACKS)
-    tail_stack(cell, tracks, 1.7, 12.5, "tail")
+    tail_row(cell, tracks, 1.7, 10, "tail")
 
     # clock pair ABBA
     gates = {"CK": Y_CK, "CKB": Y_CKB}
@@ -454,11 +508,13 @@ def draw_latch():
     via1(cell, rs1[0][0], LOWER_BAND["sk"])
     tracks.add("sk", LOWER_BAND["sk"], rs1[0][0])
 
-    # read and hold pairs, ABBA each, in one island with a dummy at either end
-    mos_row(cell, tracks, 0.8, 22.8, 2.5, 0.15,
-            ["QN", "QN", "sr", "QP", "sr", "QN", "sh", "QP", "sh", "QN", "QN"],
-            [None, "dpg", "dng", "dng", "dpg", "QP", "QN", "QN", "QP", None],
-            UPPER_BAND, GATE_BAND, True, GATE_BAND["dpg"], lvt=True)
+    # read and hold pairs, ABBA each on its own island
+    # QN ends the read island and QP the hold island, so each output has two end strips and one
+    # shared strip. The dummies sit on VSS strips of their own and add nothing to either output.
+    matched_row(cell, tracks, 0.8, 22.8, 2.5,
+                [(["QN", "sr", "QP", "sr", "QN"], ["dpg", "dng", "dng", "dpg"]),
+                 (["QP", "sh", "QN", "sh", "QP"], ["QN", "QP", "QP", "QN"])],
+                UPPER_BAND, GATE_BAND, lvt=True)
     for net, x in (("sr", X_SR), ("sh", X_SH)):
         riser(cell, x, LOWER_BAND[net], UPPER_BAND[net])
         tracks.add(net, LOWER_BAND[net], x)
@@ -500,7 +556,7 @@ def draw_xor():
     cell = layout.create_cell("maize_xor")
     tracks = Tracks()
     rails(cell, 0.0, W, VSS_STACKS, VDD_STACKS)
-    tail_stack(cell, tracks, 1.7, 12.5, "tail")
+    tail_row(cell, tracks, 1.7, 10, "tail")
 
     # lower pair ABBA, driven from the channel
     lower = {"l1": LOWER_BAND["sr"], "l2": LOWER_BAND["sh"], "tail": LOWER_BAND["tail"]}
@@ -508,13 +564,13 @@ def draw_xor():
             [None, "BP", "BN", "BN", "BP", None], lower, {"BP": Y_CK, "BN": Y_CKB}, False, Y_RSW, lvt=True)
     clock_stubs(cell, tracks, "BP", "BN")
 
-    # upper quad, two ABBA pairs in one island
+    # upper quad, two ABBA pairs, outputs alternating at the island ends as in the latch
     upper = {"l1": UPPER_BAND["sr"], "l2": UPPER_BAND["sh"], "YP": UPPER_BAND["QP"], "YN": UPPER_BAND["QN"]}
     gates = {"AP": GATE_BAND["dpg"], "AN": GATE_BAND["dng"]}
-    mos_row(cell, tracks, 0.8, 22.8, 2.5, 0.15,
-            ["YP", "YP", "l1", "YN", "l1", "YP", "l2", "YN", "l2", "YP", "YP"],
-            [None, "AP", "AN", "AN", "AP", "AN", "AP", "AP", "AN", None],
-            upper, gates, True, GATE_BAND["dpg"], lvt=True)
+    matched_row(cell, tracks, 0.8, 22.8, 2.5,
+                [(["YP", "l1", "YN", "l1", "YP"], ["AP", "AN", "AN", "AP"]),
+                 (["YN", "l2", "YP", "l2", "YN"], ["AP", "AN", "AN", "AP"])],
+                upper, gates, lvt=True)
     for net, x in (("l1", X_SR), ("l2", X_SH)):
         riser(cell, x, lower[net], upper[net])
         tracks.add(net, lower[net], x)
@@ -533,7 +589,8 @@ def draw_xor():
     return cell
 
 
-X_RSP, X_RSN, X_RS, X_RQN, X_RVDD = 29.8, 30.6, 34.5, 35.3, 36.1
+X_RSP, X_RSN, X_RS, X_RQN, X_RVDD, X_RQP = 29.8, 30.6, 34.5, 35.3, 36.1, 46.6
+X_BALANCE = 45.3
 
 
 def draw_latch_rst(latch):
@@ -547,12 +604,24 @@ def draw_latch_rst(latch):
     hline(cell, "met2", Y_DN, W, 2 * W)
 
     # reset tail, 1.5 times the latch tail
-    tail_stack(cell, tracks, W + 1.8, 18.75, "rs")
+    tail_row(cell, tracks, W + 1.8, 15, "rs")
 
-    # reset pair ABBA, idle side into VDD
-    band = {"rs": LOWER_BAND["sk"], "QN": LOWER_BAND["sr"], "VDD": LOWER_BAND["sh"]}
-    mos_row(cell, tracks, 28.0, 10.5, 4.0, 0.15, ["QN", "QN", "rs", "VDD", "rs", "QN", "QN"],
-            [None, "RSP", "RSN", "RSN", "RSP", None], band, {"RSP": Y_CK, "RSN": Y_CKB}, False, Y_RSW, lvt=True)
+    # reset pair BAAB, idle side into VDD
+    # The idle side takes the island ends and their dummies, so QN sees one shared strip.
+    band = {"rs": LOWER_BAND["sk"], "QN": LOWER_BAND["sr"], "VDD": LOWER_BAND["sh"], "QP": LOWER_BAND["tail"]}
+    mos_row(cell, tracks, 28.0, 10.5, 4.0, 0.15, ["VDD", "VDD", "rs", "QN", "rs", "VDD", "VDD"],
+            [None, "RSN", "RSP", "RSP", "RSN", None], band, {"RSP": Y_CK, "RSN": Y_CKB}, False, Y_RSW, lvt=True)
+
+    # QP's copy of that strip: two fingers held off by a VSS gate share a QP strip between VDD
+    # strips, so QP carries the same junction, gate edge and overlap as QN
+    y_gate = 10.2
+    mos_row(cell, tracks, X_BALANCE, 10.5, 4.0, 0.15, ["VDD", "QP", "VDD"], ["VSS", "VSS"], band,
+            {"VSS": ("met1", y_gate)}, False, None, lvt=True)
+    gates = [X_BALANCE + SD + 0.075 + i * (SD + 0.15) for i in range(2)]
+    hline(cell, "met1", y_gate, gates[0], gates[1], 0.32)
+    vline(cell, "met1", gates[0], RAIL_VSS[1] - 0.1, y_gate, 0.32)
+    riser(cell, X_RQP, band["QP"], Y_DP)
+    tracks.add("QP", band["QP"], X_RQP)
     for x, net, y in ((X_RSP, "RSP", Y_CK), (X_RSN, "RSN", Y_CKB)):
         vline(cell, "met3", x, y - 0.2, H)
         via2(cell, x, y)
@@ -696,14 +765,41 @@ def draw_top(latch, latch_rst, xor):
     return top
 
 
+# the latch alone, for its own extraction
+# Labels go in a separate layout's top cell, so the latch that the register places carries none.
+LATCH_PORTS = {
+    "VDD": ("met4", 11.0, 51.0, 15.0, 53.0), "VSS": ("met4", 11.0, 11.0, 15.0, 13.0),
+    "DP": ("met2", 0.0, Y_DP - 0.15, 0.6, Y_DP + 0.15), "DN": ("met2", 0.0, Y_DN - 0.15, 0.6, Y_DN + 0.15),
+    "CK": ("met3", X_CLOCK[0] - 0.15, 0.0, X_CLOCK[0] + 0.15, 0.6),
+    "CKB": ("met3", X_CLOCK[1] - 0.15, 0.0, X_CLOCK[1] + 0.15, 0.6),
+    "QP": ("met2", W - 0.6, Y_DP - 0.15, W, Y_DP + 0.15), "QN": ("met2", W - 0.6, Y_DN - 0.15, W, Y_DN + 0.15),
+    "VBN": ("met2", 0.2, Y_VBN - 0.15, 1.2, Y_VBN + 0.15), "RSW": ("met2", 0.2, Y_RSW - 0.15, 1.2, Y_RSW + 0.15),
+    "RSWB": ("met2", 0.2, Y_RSWB - 0.15, 1.2, Y_RSWB + 0.15),
+}
+
+
+def write_latch(latch, path):
+    alone = kdb.Layout()
+    alone.dbu = layout.dbu
+    top = alone.create_cell("maize_latch")
+    top.copy_tree(latch)
+    for net, (metal, x1, y1, x2, y2) in LATCH_PORTS.items():
+        pin_layer, label_layer = PIN_LAYERS[metal]
+        area = kdb.Box(snap(x1), snap(y1), snap(x2), snap(y2))
+        top.shapes(alone.layer(*pin_layer)).insert(area)
+        top.shapes(alone.layer(*label_layer)).insert(kdb.Text(net, kdb.Trans(area.center())))
+    alone.write(path)
+
+
 def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
     latch = draw_latch()
     xor = draw_xor()
     latch_rst = draw_latch_rst(latch)
     draw_top(latch, latch_rst, xor)
-    path = sys.argv[1] if len(sys.argv) > 1 else "build/gds/maize_lfsr.gds"
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    layout.write(path)
+    os.makedirs(folder, exist_ok=True)
+    layout.write(os.path.join(folder, "maize_lfsr.gds"))
+    write_latch(latch, os.path.join(folder, "maize_latch.gds"))
 
 
 if __name__ == "__main__":
