@@ -7,7 +7,7 @@ from maize.measure import MeasurementError
 
 RATE = 500
 PERIOD = 1 / (RATE * 1e6)
-PERIODS = 20
+PERIODS = 28
 EDGE_TIME = 30e-12
 SUPPLY = 1.62
 SWING = 0.32
@@ -137,6 +137,11 @@ def test_planted_state_error_after_the_release(edge, expected):
     assert figures["step_errors"] == expected
 
 
+def test_state_error_at_the_tenth_free_edge_is_counted():
+    # the tenth edge after the last reset edge (FIRST + 10), past the six periods once recorded
+    assert measured(flips=[(FIRST + 20, 7)])["step_errors"] == 2
+
+
 def test_wrong_start_state_is_not_a_step_error():
     figures = measured(count=6)
     assert figures["start_errors"] > 0
@@ -159,11 +164,20 @@ def test_reset_held_to_the_end_is_an_error():
         measured(first=10, count=PERIODS)
 
 
-def test_record_ending_before_the_first_free_state_is_an_error():
-    time, columns = reset_record(count=15)
+@pytest.mark.parametrize("free, count", [(0, PERIODS - FIRST - 1), (9, PERIODS - FIRST - 10)],
+                         ids=["none", "nine"])
+def test_record_ending_before_ten_free_states_is_an_error(free, count):
+    time, columns = reset_record(count=count)
     keep = time < (PERIODS - 0.5) * PERIOD
-    with pytest.raises(MeasurementError, match="record ends before"):
+    with pytest.raises(MeasurementError, match=f"ends {free} free-running edges after"):
         reset.measure(time[keep], {name: value[keep] for name, value in columns.items()}, RATE)
+
+
+def test_ten_free_states_are_enough():
+    time, columns = reset_record(count=PERIODS - FIRST - 11)
+    keep = time < (PERIODS - 0.5) * PERIOD
+    figures = reset.measure(time[keep], {name: value[keep] for name, value in columns.items()}, RATE)
+    assert figures["step_errors"] == 0
 
 
 @pytest.mark.parametrize("edge", [FIRST + 3, FIRST + 12], ids=["in_reset", "after_release"])
@@ -254,3 +268,123 @@ def test_missing_stop_file_fails(record_file, capsys):
     assert status == 1
     assert out == ""
     assert "reset.stop: file not found" in err
+
+
+# flip-point runs: the early side lets go one clock edge before the late side
+
+def measured_flip(early=None, late=None, rate=RATE):
+    early = {"count": 11, **(early or {})}
+    late = {"count": 12, **(late or {})}
+    return reset.measure_flip(reset_record(rate=rate, **early), reset_record(rate=rate, **late), rate)
+
+
+def test_flip_point_runs_pass():
+    assert measured_flip() == {"start_errors": 0, "step_errors": 0,
+                               "reset_edges_early": 11, "reset_edges_late": 12}
+
+
+def test_flip_point_runs_at_125():
+    assert measured_flip(rate=125)["reset_edges_late"] == 12
+
+
+@pytest.mark.parametrize("late_count", [11, 13], ids=["same_edge", "two_edges_later"])
+def test_flip_point_runs_not_one_edge_apart_are_an_error(late_count):
+    with pytest.raises(MeasurementError, match="do not straddle the flip point"):
+        measured_flip(late={"count": late_count})
+
+
+def test_flip_point_runs_in_the_wrong_order_are_an_error():
+    with pytest.raises(MeasurementError, match="-1 periods after"):
+        measured_flip(early={"count": 12}, late={"count": 11})
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["early_worse", "late_worse"])
+def test_flip_point_start_errors_take_the_worse_side(swap):
+    # stages flipped after each run's own last reset edge: one in one run, two in the other
+    early_stages, late_stages = ((3, 8), (3,)) if swap else ((3,), (3, 8))
+    early = {"flips": [(FIRST + 10, stage) for stage in early_stages]}
+    late = {"flips": [(FIRST + 11, stage) for stage in late_stages]}
+    assert measured_flip(early, late)["start_errors"] == 2
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["early_worse", "late_worse"])
+def test_flip_point_step_errors_take_the_worse_side(swap):
+    # a flipped free-running state counts two steps, one on the record's last edge counts one
+    two = {"flips": [(FIRST + 14, 6)]}
+    one = {"flips": [(PERIODS - 1, 6)]}
+    early, late = (one, two) if swap else (two, one)
+    figures = measured_flip(early, late)
+    assert figures["step_errors"] == 2
+    assert figures["start_errors"] == 0
+
+
+def test_flip_point_late_record_too_short_is_an_error():
+    time, columns = reset_record(count=12)
+    keep = time < (PERIODS - 2.5) * PERIOD
+    late = (time[keep], {name: value[keep] for name, value in columns.items()})
+    with pytest.raises(MeasurementError, match="ends 9 free-running edges after"):
+        reset.measure_flip(reset_record(count=11), late, RATE)
+
+
+@pytest.fixture
+def flip_folder(tmp_path):
+    for side, count in (("early", 11), ("late", 12)):
+        time, columns = reset_record(count=count)
+        generate.write(tmp_path / f"reset_{side}.dat", time, columns, reset.COLUMNS)
+    return tmp_path
+
+
+def test_flip_point_figures_from_signoff_folder(flip_folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(flip_folder))
+    monkeypatch.setenv(reset.RATE_VARIABLE, str(RATE))
+    monkeypatch.setenv(reset.FLIP_VARIABLE, "1.0")
+    status, out, err = run([], capsys)
+    assert status == 0, err
+    assert out == "start_errors = 0\nstep_errors = 0\nreset_edges_early = 11\nreset_edges_late = 12\n"
+
+
+def test_flip_point_off_reads_the_single_record(flip_folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(flip_folder))
+    monkeypatch.setenv(reset.RATE_VARIABLE, str(RATE))
+    monkeypatch.setenv(reset.FLIP_VARIABLE, "0")
+    status, out, err = run([], capsys)
+    assert status == 1
+    assert out == ""
+    assert "reset.dat: file not found" in err
+
+
+def test_flip_point_missing_late_record_fails(flip_folder, monkeypatch, capsys):
+    (flip_folder / "reset_late.dat").unlink()
+    status, out, err = run(["--early", flip_folder / "reset_early.dat", "--late", flip_folder / "reset_late.dat",
+                            "--chip-rate", RATE], capsys)
+    assert status == 1
+    assert out == ""
+    assert "reset_late.dat: file not found" in err
+
+
+def test_flip_point_garbled_setting_fails(flip_folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(flip_folder))
+    monkeypatch.setenv(reset.RATE_VARIABLE, str(RATE))
+    monkeypatch.setenv(reset.FLIP_VARIABLE, "yes")
+    status, out, err = run([], capsys)
+    assert status == 1
+    assert out == ""
+    assert f"{reset.FLIP_VARIABLE}='yes' is not a number" in err
+
+
+def test_flip_point_truncated_record_fails(flip_folder, capsys):
+    path = flip_folder / "reset_early.dat"
+    text = path.read_text()
+    path.write_text(text[: text.index("\n", len(text) // 2) + 1])
+    status, out, err = run(["--flip-point", "--early", path, "--late", flip_folder / "reset_late.dat",
+                            "--chip-rate", RATE], capsys)
+    assert status == 1
+    assert out == ""
+    assert "planned" in err
+
+
+def test_flip_point_with_a_single_file_fails(record_file, capsys):
+    status, out, err = run(["--flip-point", "--file", record_file, "--chip-rate", RATE], capsys)
+    assert status == 1
+    assert out == ""
+    assert "--early and --late" in err
