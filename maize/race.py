@@ -59,9 +59,10 @@ def _interpolated(time, values, index, level):
 def margins(time, share, gate, closing, period):
     """Race margins (s) at each closing edge (s) where the latch's gated input changes sign.
 
-    The margin runs from the moment the read share falls under CLOSED_SHARE to the gate's
-    zero crossing that follows the same edge within half a period. A latch still reading at
-    the crossing gives a negative margin.
+    The margin runs from the moment the read share falls under CLOSED_SHARE to the gate's first
+    zero crossing from a quarter period before the edge to half a period after it. A latch still
+    reading at the crossing gives a negative margin, and so does an input that arrives late,
+    crossing in the quarter period before its latch's edge.
     """
     found = []
     for edge in closing:
@@ -74,8 +75,6 @@ def margins(time, share, gate, closing, period):
         if before == 0 or flips.size == 0:
             continue
         crossing = _interpolated(span_time, span_gate, flips[0], 0.0)
-        if crossing < edge:
-            continue
         share_time, share_values = window(time, share, edge, stop)
         closed = np.flatnonzero(share_values < CLOSED_SHARE)
         if closed.size == 0:

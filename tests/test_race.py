@@ -45,6 +45,17 @@ def test_margin_goes_negative_when_the_input_crosses_before_closing():
     assert found.min() == pytest.approx(40e-12 - 118e-12, abs=1.5e-12)
 
 
+def test_an_input_crossing_before_the_edge_scores_negative():
+    time = np.arange(0, 10 * PERIOD, STEP)
+    edges = np.arange(1, 9) * PERIOD
+    share = closing_share(time, edges, 50e-12)
+    # a late input: it flips 100 ps before every edge, while the latch still reads
+    gate = square(time, edges[0] - 100e-12, 2 * PERIOD)
+    found = race.margins(time, share, gate, edges, PERIOD)
+    assert found.size >= 6
+    assert found.max() == pytest.approx(-100e-12 - 68e-12, abs=1.5e-12)
+
+
 def test_margin_skips_edges_where_the_input_holds():
     time = np.arange(0, 10 * PERIOD, STEP)
     edges = np.arange(1, 9) * PERIOD
