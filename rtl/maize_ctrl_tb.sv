@@ -29,7 +29,8 @@ module maize_ctrl_tb;
     localparam int RESET_WHILE_WAITING = 4;
     localparam int RESET_WHILE_RUNNING = 5;
     localparam int REQUEST_ON_RELEASE = 6;
-    localparam int EXTRA_BINS = 7;
+    localparam int EARLY_REQUEST = 7;
+    localparam int EXTRA_BINS = 8;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
@@ -100,6 +101,7 @@ module maize_ctrl_tb;
             RATE_DOWN: return "a request for 125 from 500";
             RESET_WHILE_WAITING: return "rst_n asserted during a wait";
             RESET_WHILE_RUNNING: return "rst_n asserted while running";
+            EARLY_REQUEST: return "a request in the two edges that the reset synchroniser ignores";
             default: return "a request on the release edge";
         endcase
     endfunction
@@ -129,6 +131,7 @@ module maize_ctrl_tb;
             seen_last = 1'b0;
             request_last = 1'b0;
         end else if (awake < 2) begin
+            if (request) extra_hits[EARLY_REQUEST]++;
             awake++;
         end else begin
             phase = model_phase();
@@ -291,6 +294,15 @@ module maize_ctrl_tb;
         idle(cycles + 1);
     endtask
 
+    // rst_n rises on the step that asks, so edge 1 after the release samples the request; edge 2 asks
+    // one step later
+    task automatic power_up_reset_asking(input int cycles, input int asked_edge, input bit asked);
+        reset_left = cycles;
+        idle(cycles);
+        step(asked_edge == 1, asked);
+        if (asked_edge == 2) ask(asked);
+    endtask
+
     task automatic wait_phase(input int phase, input string where);
         for (int n = 0; n < WAIT_LIMIT && model_phase() != phase; n++) step(1'b0, 1'b0);
         if (model_phase() != phase) begin
@@ -392,6 +404,12 @@ module maize_ctrl_tb;
         wait_phase(RUNNING, "reset while running");
         idle(20);
         power_up_reset(4);
+        wait_phase(RUNNING, "reset again while running");
+
+        // a request on either edge before the block acts is ignored, so ready rises at RESET_RATE
+        power_up_reset_asking(3, 1, !RESET_RATE);
+        wait_phase(RUNNING, "a request on the first edge after rst_n");
+        power_up_reset_asking(3, 2, !RESET_RATE);
         wait_phase(RUNNING, "the end of the directed part");
 
         // random stimulus, fixed seed
@@ -428,10 +446,11 @@ module maize_ctrl_tb;
                  request_hits[STARTUP], request_hits[CLOCK_WAIT], request_hits[HOLD],
                  request_hits[RUNNING], drop_hits[STARTUP], drop_hits[CLOCK_WAIT], drop_hits[HOLD],
                  drop_hits[RUNNING]);
-        $display("maize_ctrl_tb: back-to-back %0d, same rate %0d, up %0d, down %0d, reset waiting %0d, reset running %0d, request on release %0d",
+        $display("maize_ctrl_tb: back-to-back %0d, same rate %0d, up %0d, down %0d, reset waiting %0d, reset running %0d, request on release %0d, ignored early request %0d",
                  extra_hits[BACK_TO_BACK], extra_hits[SAME_RATE], extra_hits[RATE_UP],
                  extra_hits[RATE_DOWN], extra_hits[RESET_WHILE_WAITING],
-                 extra_hits[RESET_WHILE_RUNNING], extra_hits[REQUEST_ON_RELEASE]);
+                 extra_hits[RESET_WHILE_RUNNING], extra_hits[REQUEST_ON_RELEASE],
+                 extra_hits[EARLY_REQUEST]);
 
         $display("failures = %0d", failures + mismatches + violations);
         $finish(0);

@@ -159,7 +159,7 @@ rate. It holds RST a little longer, releases it and asserts ready.
 |---|---|---|
 | clk | in | control clock, 10 to 50 MHz |
 | rst_n | in | power-up reset, active low, asynchronous |
-| request | in | one-cycle strobe on clk that starts a new sequence |
+| request | in | one-cycle strobe on clk that starts a new sequence; ignored on the first two rising edges of clk after rst_n rises |
 | request_rate | in | rate for that request (1 = 500 Mchip/s), sampled with request |
 | clock_stable | in | asynchronous, from the clock source: high while the chip clock runs at the frequency that RATE asks for |
 | rst | out | to the RST pin |
@@ -186,7 +186,9 @@ clock_stable falls while MAIZE is running, we treat it as a lost clock: RST rise
 within four control cycles, then the clock wait and hold run again with RATE unchanged. The source
 should therefore lower clock_stable before it stops or disturbs the chip clock. rst_n forces RST high,
 ready low and RATE to 500 Mchip/s at once, and the sequence starts on the third clock edge after rst_n
-rises.
+rises. The first two edges belong to the reset synchroniser, so a request on either of them is ignored
+and ready rises at 500 Mchip/s; the testbench asks for 125 Mchip/s on each of those edges and checks
+exactly that.
 
 ## Running
 

@@ -33,7 +33,7 @@ maize_ctrl (CMOS, sky130_fd_sc_hd):
 |---|---|---|
 | clk | in | control clock, 10 to 50 MHz |
 | rst_n | in | power-up reset, active low, asynchronous |
-| request | in | one-cycle strobe on clk that asks for a rate |
+| request | in | one-cycle strobe on clk that asks for a rate; ignored on the first two rising edges of clk after rst_n rises |
 | request_rate | in | the rate asked for (1 = 500 Mchip/s), sampled with request |
 | clock_stable | in | asynchronous, from the chip clock's source: high while the chip clock runs at the rate that RATE asks for |
 | rst | out | to RST |
