@@ -63,8 +63,16 @@ XDUT VDD 0 IREF CKP CKN RST RATE LOP LON RFP RFN maize_top
 
 .save v(ckps) v(ckns) v(RST) v(xdut.CK) v(xdut.CKB) v(xdut.RSP) v(xdut.RSN) v(xdut.PNP) v(xdut.PNN)
 + v(RFP) v(RFN) v(LOP) v(LON) i(Vdd) v(VDD)
-+ v(xdut.xlfsr.xs5_tail) v(xdut.xlfsr.xx_tail) v(xdut.xbias.replica_tail)
-+ v(xdut.xbias.ota_out) v(xdut.xbias.ota_source) v(xdut.xmod.tail) v(xdut.VBN) v(xdut.VCKH)
++ v(xdut.xbias.replica_tail) v(xdut.xbias.ota_out) v(xdut.xbias.ota_source) v(xdut.xmod.tail)
++ v(xdut.VBN) v(xdut.VCKH)
++ v(xdut.xlfsr.m1p) v(xdut.xlfsr.m1n) v(xdut.xlfsr.q1p) v(xdut.xlfsr.q1n) v(xdut.xlfsr.m3p) v(xdut.xlfsr.m3n)
++ v(xdut.xlfsr.m5p) v(xdut.xlfsr.m5n) v(xdut.xlfsr.q5p) v(xdut.xlfsr.q5n) v(xdut.QP) v(xdut.QN)
++ v(xdut.xlfsr.xm1_tail) v(xdut.xlfsr.xs1_tail) v(xdut.xlfsr.xm2_tail) v(xdut.xlfsr.xs2_tail)
++ v(xdut.xlfsr.xm3_xl_tail) v(xdut.xlfsr.xs3_tail) v(xdut.xlfsr.xm4_tail) v(xdut.xlfsr.xs4_tail)
++ v(xdut.xlfsr.xm5_tail) v(xdut.xlfsr.xs5_tail) v(xdut.xlfsr.xm6_tail) v(xdut.xlfsr.xs6_tail)
++ v(xdut.xlfsr.xm7_tail) v(xdut.xlfsr.xs7_tail) v(xdut.xlfsr.xm8_tail) v(xdut.xlfsr.xs8_tail)
++ v(xdut.xlfsr.xm9_tail) v(xdut.xlfsr.xs9_tail) v(xdut.xlfsr.xm10_tail) v(xdut.xlfsr.xs10_tail)
++ v(xdut.xlfsr.xx_tail) v(xdut.xlfsr.xm3_rs)
 
 .option klu
 .csparam tstop={tstop}
@@ -105,5 +113,39 @@ let lon = v(LON)
 let idd = -i(Vdd)
 let vdd = v(VDD)
 wrdata chip.dat bclk rst ck ckb rsp rsn pnp pnn rfp rfn lop lon idd vdd
+
+* latch record: watched latches' swings and every register tail
+* Stage 1 takes the XOR, stage 3's master has the reset pair, stage 5 sits mid-row and stage 10's
+* slave drives the buffer. Nets inside the drawn register go by their extracted names.
+let m1 = v(xdut.xlfsr.m1p) - v(xdut.xlfsr.m1n)
+let s1 = v(xdut.xlfsr.q1p) - v(xdut.xlfsr.q1n)
+let m3 = v(xdut.xlfsr.m3p) - v(xdut.xlfsr.m3n)
+let m5 = v(xdut.xlfsr.m5p) - v(xdut.xlfsr.m5n)
+let s5 = v(xdut.xlfsr.q5p) - v(xdut.xlfsr.q5n)
+let s10 = v(xdut.QP) - v(xdut.QN)
+let tail_m1 = v(xdut.xlfsr.xm1_tail)
+let tail_s1 = v(xdut.xlfsr.xs1_tail)
+let tail_m2 = v(xdut.xlfsr.xm2_tail)
+let tail_s2 = v(xdut.xlfsr.xs2_tail)
+let tail_m3 = v(xdut.xlfsr.xm3_xl_tail)
+let tail_s3 = v(xdut.xlfsr.xs3_tail)
+let tail_m4 = v(xdut.xlfsr.xm4_tail)
+let tail_s4 = v(xdut.xlfsr.xs4_tail)
+let tail_m5 = v(xdut.xlfsr.xm5_tail)
+let tail_s5 = v(xdut.xlfsr.xs5_tail)
+let tail_m6 = v(xdut.xlfsr.xm6_tail)
+let tail_s6 = v(xdut.xlfsr.xs6_tail)
+let tail_m7 = v(xdut.xlfsr.xm7_tail)
+let tail_s7 = v(xdut.xlfsr.xs7_tail)
+let tail_m8 = v(xdut.xlfsr.xm8_tail)
+let tail_s8 = v(xdut.xlfsr.xs8_tail)
+let tail_m9 = v(xdut.xlfsr.xm9_tail)
+let tail_s9 = v(xdut.xlfsr.xs9_tail)
+let tail_m10 = v(xdut.xlfsr.xm10_tail)
+let tail_s10 = v(xdut.xlfsr.xs10_tail)
+let tail_x = v(xdut.xlfsr.xx_tail)
+let tail_r3 = v(xdut.xlfsr.xm3_rs)
+print tstop > latches.stop
+wrdata latches.dat ck ckb rst vdd m1 s1 m3 m5 s5 s10 tail_m1 tail_s1 tail_m2 tail_s2 tail_m3 tail_s3 tail_m4 tail_s4 tail_m5 tail_s5 tail_m6 tail_s6 tail_m7 tail_s7 tail_m8 tail_s8 tail_m9 tail_s9 tail_m10 tail_s10 tail_x tail_r3
 .endc
 .end

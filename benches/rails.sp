@@ -244,8 +244,12 @@ cwire_q10n qn 0 40f
 
 .save v(xl.cell_vss_m1) v(xl.cell_vss_s5) v(xl.cell_vss_x) v(ckps) v(ckns) v(RST) v(CK) v(CKB) v(RSP) v(RSN) v(PNP) v(PNN)
 + v(RFP) v(RFN) v(LOP) v(LON) i(Vdd) v(VDD)
-+ v(xl.xs5.tail) v(xl.xx.tail) v(xbias.replica_tail)
-+ v(xbias.ota_out) v(xbias.ota_source) v(xmod.tail) v(VBN) v(VCKH)
++ v(xbias.replica_tail) v(xbias.ota_out) v(xbias.ota_source) v(xmod.tail) v(VBN) v(VCKH)
++ v(xl.m1p) v(xl.m1n) v(xl.q1p) v(xl.q1n) v(xl.m3p) v(xl.m3n) v(xl.m5p) v(xl.m5n) v(xl.q5p) v(xl.q5n)
++ v(xl.xm1.tail) v(xl.xs1.tail) v(xl.xm2.tail) v(xl.xs2.tail) v(xl.xm3.xl.tail) v(xl.xs3.tail)
++ v(xl.xm4.tail) v(xl.xs4.tail) v(xl.xm5.tail) v(xl.xs5.tail) v(xl.xm6.tail) v(xl.xs6.tail)
++ v(xl.xm7.tail) v(xl.xs7.tail) v(xl.xm8.tail) v(xl.xs8.tail) v(xl.xm9.tail) v(xl.xs9.tail)
++ v(xl.xm10.tail) v(xl.xs10.tail) v(xl.xx.tail) v(xl.xm3.rs)
 
 .option klu
 .csparam tstop={tstop}
@@ -288,5 +292,37 @@ let lon = v(LON)
 let idd = -i(Vdd)
 let vdd = v(VDD)
 wrdata chip.dat bclk rst ck ckb rsp rsn pnp pnn rfp rfn lop lon idd vdd
+
+* latch record, as in the chip bench
+let m1 = v(xl.m1p) - v(xl.m1n)
+let s1 = v(xl.q1p) - v(xl.q1n)
+let m3 = v(xl.m3p) - v(xl.m3n)
+let m5 = v(xl.m5p) - v(xl.m5n)
+let s5 = v(xl.q5p) - v(xl.q5n)
+let s10 = v(QP) - v(QN)
+let tail_m1 = v(xl.xm1.tail)
+let tail_s1 = v(xl.xs1.tail)
+let tail_m2 = v(xl.xm2.tail)
+let tail_s2 = v(xl.xs2.tail)
+let tail_m3 = v(xl.xm3.xl.tail)
+let tail_s3 = v(xl.xs3.tail)
+let tail_m4 = v(xl.xm4.tail)
+let tail_s4 = v(xl.xs4.tail)
+let tail_m5 = v(xl.xm5.tail)
+let tail_s5 = v(xl.xs5.tail)
+let tail_m6 = v(xl.xm6.tail)
+let tail_s6 = v(xl.xs6.tail)
+let tail_m7 = v(xl.xm7.tail)
+let tail_s7 = v(xl.xs7.tail)
+let tail_m8 = v(xl.xm8.tail)
+let tail_s8 = v(xl.xs8.tail)
+let tail_m9 = v(xl.xm9.tail)
+let tail_s9 = v(xl.xs9.tail)
+let tail_m10 = v(xl.xm10.tail)
+let tail_s10 = v(xl.xs10.tail)
+let tail_x = v(xl.xx.tail)
+let tail_r3 = v(xl.xm3.rs)
+print tstop > latches.stop
+wrdata latches.dat ck ckb rst vdd m1 s1 m3 m5 s5 s10 tail_m1 tail_s1 tail_m2 tail_s2 tail_m3 tail_s3 tail_m4 tail_s4 tail_m5 tail_s5 tail_m6 tail_s6 tail_m7 tail_s7 tail_m8 tail_s8 tail_m9 tail_s9 tail_m10 tail_s10 tail_x tail_r3
 .endc
 .end

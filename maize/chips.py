@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from maize import reference
+from maize import latches, reference
 from maize.measure import (MeasurementError, bench_clock, falling_crossings, referred_phasor,
                            whole_periods, window)
 from maize.wavefile import WaveFileError, read
@@ -19,6 +19,7 @@ RF_WINDOW = (0.25, 1.0)
 # A chip under 50 mV at the RF output is an error whatever its sign. The weakest chip of the
 # schematic runs is about 166 mV, while carrier feedthrough alone stays far below 50 mV.
 RF_FLOOR = 0.05
+RF_LOAD_OHM = 100.0
 
 RATE_VARIABLE = "SIGNOFF_CHIP_RATE"
 CHIPS_VARIABLE = "SIGNOFF_CHIPS"
@@ -97,6 +98,37 @@ def rf_errors(phasors, phase, expected, floor=RF_FLOOR):
     return int(np.count_nonzero(weak | wrong))
 
 
+def rf_levels(phasors, phase):
+    """Amplitude (V, differential peak) of each chip's phasor projected on the code +1 phase (rad)."""
+    return np.abs(np.real(np.asarray(phasors) * np.exp(-1j * phase)))
+
+
+def power_dbm(amplitude, load=RF_LOAD_OHM):
+    """Power (dBm) of a sine of differential peak amplitude (V) into the differential load (ohm)."""
+    if amplitude <= 0:
+        raise MeasurementError("no RF amplitude to give a power for")
+    return 10 * np.log10(amplitude ** 2 / (2 * load) / 1e-3)
+
+
+def edge_times(time, diff, samples, low=0.1, high=0.9):
+    """Time (s) that diff takes from low to high of its step, for each change of sign between samples (s)."""
+    found = []
+    for start, stop in zip(samples[:-1], samples[1:]):
+        span_time, values = window(time, diff, start, stop)
+        first, last = values[0], values[-1]
+        if (first > 0) == (last > 0):
+            continue
+        rising = (values - first) / (last - first)
+        enter = np.flatnonzero(rising >= low)[0]
+        leave = np.flatnonzero(rising >= high)[0]
+        times = [np.interp(level, rising[index - 1:index + 1], span_time[index - 1:index + 1])
+                 if index > 0 else span_time[0] for level, index in ((low, enter), (high, leave))]
+        found.append(times[1] - times[0])
+    if not found:
+        raise MeasurementError("no change of sign to time an edge on")
+    return np.array(found)
+
+
 def _windows(time, diff, samples):
     for start, stop in zip(samples[:-1], samples[1:]):
         yield window(time, diff, start, stop)[1]
@@ -167,9 +199,17 @@ def measure(time, columns, chip_rate, chips):
     rf = columns["rfp"] - columns["rfn"]
     carrier = columns["lop"] - columns["lon"]
 
+    found = {}
+
     def rf_chip_errors():
         phasors = chip_phasors(time, rf, carrier, launches, period)
+        found["rf"] = rf_levels(phasors, code_plus_phase(phasors))
         return rf_errors(phasors, code_plus_phase(phasors), expected)
+
+    def rf_levels_found():
+        if "rf" not in found:
+            raise MeasurementError("no RF phasors, since the RF chips could not be measured")
+        return found["rf"]
 
     # Spikes are referred to the eye as sliced, so that a wrong code still gets a spike figure
     def spike():
@@ -185,6 +225,9 @@ def measure(time, columns, chip_rate, chips):
         ("swing_mvppd", lambda: eye_mv(at_samples, expected)),
         ("power_mw", lambda: mean_power_mw(time, columns["vdd"], columns["idd"],
                                            launches[0], launches[-1] + period)),
+        ("rf_level_mv", lambda: 1e3 * float(np.min(rf_levels_found()))),
+        ("rf_power_dbm", lambda: power_dbm(float(np.median(rf_levels_found())))),
+        ("edge_ps", lambda: 1e12 * float(np.median(edge_times(time, diff, samples)))),
     ]
     for name, compute in steps:
         try:
@@ -227,14 +270,18 @@ def main(argv=None):
     parser.add_argument("--file", type=Path, help="record to read (default: $SIGNOFF_DIR/chip.dat)")
     parser.add_argument("--chip-rate", type=float, help=f"Mchip/s (default: ${RATE_VARIABLE})")
     parser.add_argument("--chips", type=int, help=f"chips to compare (default: ${CHIPS_VARIABLE})")
+    parser.add_argument("--latches", type=Path,
+                        help="latch record to read too (default with no --file: $SIGNOFF_DIR/latches.dat)")
     arguments = parser.parse_args(argv)
 
     path = arguments.file
+    latch_path = arguments.latches
     try:
         missing = []
         if path is None:
             if "SIGNOFF_DIR" in os.environ:
                 path = Path(os.environ["SIGNOFF_DIR"]) / "chip.dat"
+                latch_path = latch_path or Path(os.environ["SIGNOFF_DIR"]) / "latches.dat"
             else:
                 missing.append("SIGNOFF_DIR")
         chip_rate = _setting(arguments.chip_rate, RATE_VARIABLE, float, missing)
@@ -252,6 +299,12 @@ def main(argv=None):
         where = "" if path is None else f"{path}: "
         print(f"maize.chips: {where}{error}", file=sys.stderr)
         return 1
+
+    if latch_path is not None:
+        try:
+            figures.update(latches.measure_file(latch_path, chip_rate))
+        except (WaveFileError, MeasurementError) as error:
+            problems.append(f"latches: {error}")
 
     _print_figures(figures)
     for problem in problems:

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 QUANTITIES = [
+    ("tail_vds_min_v", "Tail Vds, least of the register's 22 tails"),
     ("op_latch_tail_min_v", "Latch tail Vds, least (stage 5 slave)"),
     ("op_latch_tail_max_v", "Latch tail Vds, greatest (stage 5 slave)"),
     ("op_replica_tail_v", "Replica tail Vds, mean"),
@@ -18,7 +19,7 @@ QUANTITIES = [
     ("op_vbn_v", "VBN, mean"),
 ]
 
-LINE = re.compile(r"^(op_\w+)\s*=\s*(\S+)")
+LINE = re.compile(r"^(op_\w+|tail_vds_min_v)\s*=\s*(\S+)")
 CASE = re.compile(r"^(?P<corner>[a-z]+(?:_[a-z]+)?)_chip_rate_(?P<rate>[\d.]+)")
 
 
@@ -27,7 +28,11 @@ class TableError(Exception):
 
 
 def read_run(folder):
-    """Corner, chip rate and the op_ figures (V) of the one chip run under a signoff --out folder."""
+    """Corner, chip rate and the op_ figures (V) of the one chip run under a signoff --out folder.
+
+    The least tail Vds of the whole register comes from the post's printout (post.log), the rest from
+    the deck's own measurements (run.log).
+    """
     logs = sorted(Path(folder).glob("spec/chip/*/run.log"))
     if len(logs) != 1:
         raise TableError(f"{folder}: expected one chip run, found {len(logs)}")
@@ -35,16 +40,20 @@ def read_run(folder):
     if case is None:
         raise TableError(f"{logs[0].parent}: folder name gives no corner and chip rate")
     figures = {}
-    for number, line in enumerate(logs[0].read_text().splitlines(), 1):
-        found = LINE.match(line)
-        if found and found.group(1) not in figures:
-            try:
-                figures[found.group(1)] = float(found.group(2))
-            except ValueError:
-                raise TableError(f"{logs[0]}, line {number}: {line!r}") from None
+    logs = [logs[0], logs[0].with_name("post.log")]
+    for log in logs:
+        if not log.is_file():
+            raise TableError(f"{log}: file not found")
+        for number, line in enumerate(log.read_text().splitlines(), 1):
+            found = LINE.match(line)
+            if found and found.group(1) not in figures:
+                try:
+                    figures[found.group(1)] = float(found.group(2))
+                except ValueError:
+                    raise TableError(f"{log}, line {number}: {line!r}") from None
     missing = [name for name, _ in QUANTITIES if name not in figures]
     if missing:
-        raise TableError(f"{logs[0]}: no value for {', '.join(missing)}")
+        raise TableError(f"{logs[0].parent}: no value for {', '.join(missing)}")
     return case.group("corner"), float(case.group("rate")), figures
 
 

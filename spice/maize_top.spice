@@ -14,6 +14,9 @@ CWRSW RSW VSS 80f
 CWRSWB RSWB VSS 80f
 CWRSP RSP VSS 20f
 CWRSN RSN VSS 20f
+* code from S10, 26 um inside row B, to the buffer at the register's XOR end, about 90 um of met2
+CWQP QP VSS 20f
+CWQN QN VSS 20f
 CWPNP PNP VSS 20f
 CWPNN PNN VSS 20f
 CWVBM VBM VSS 20f

@@ -9,7 +9,10 @@ from maize.measure import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
 COUNT = 64
-FIGURES = ["chip_errors", "rf_chip_errors", "extra_crossings", "spike_pct", "swing_mvppd", "power_mw"]
+FIGURES = ["chip_errors", "rf_chip_errors", "extra_crossings", "spike_pct", "swing_mvppd", "power_mw",
+           "rf_level_mv", "rf_power_dbm", "edge_ps"]
+LATCH_FIGURES = ["latch_read_error_pct", "latch_hold_error_pct", "latch_read_mean_pct", "latch_hold_mean_pct",
+                 "latch_swing_error_pct", "tail_vds_min_v"]
 EXPECTED = reference.sequence(COUNT + 2)
 STEADY = [index for index in range(COUNT - 1) if EXPECTED[index] == EXPECTED[index + 1]]
 CHANGING = [index for index in range(COUNT - 1) if EXPECTED[index] != EXPECTED[index + 1]]
@@ -371,6 +374,7 @@ def test_second_reset_is_an_error():
 def short_file(tmp_path_factory):
     time, columns = generate.chip_record(500, 16)
     folder = tmp_path_factory.mktemp("signoff")
+    generate.write(folder / "latches.dat", *generate.latch_record())
     return generate.write(folder / "chip.dat", time, columns, generate.CHIP_COLUMNS)
 
 
@@ -381,7 +385,8 @@ def test_settings_from_environment(short_file, monkeypatch, capsys, rate, count)
     monkeypatch.setenv(chips.CHIPS_VARIABLE, count)
     status, out, err = run([], capsys)
     assert status == 0, err
-    assert list(printed(out)) == FIGURES
+    assert list(printed(out)) == FIGURES + LATCH_FIGURES
+    assert printed(out)["latch_swing_error_pct"] == pytest.approx(0, abs=1e-6)
     assert printed(out)["chip_errors"] == 0
 
 
@@ -442,3 +447,28 @@ def test_broken_file_names_file_and_line(capsys):
     assert status == 1
     assert out == ""
     assert f"{path}, line 1:" in err
+
+
+def test_rf_level_and_power_of_a_known_amplitude(clean):
+    # 0.3 V differential peak into 100 ohm is 0.45 mW
+    assert clean["rf_level_mv"] == pytest.approx(1e3 * generate.RF_AMPLITUDE, rel=0.02)
+    assert clean["rf_power_dbm"] == pytest.approx(10 * np.log10(0.45), abs=0.15)
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 0.8), (0.8, 0.5)])
+def test_weakest_rf_chip_in_either_order(first, second):
+    figures = measured(levels={10: first, 20: second})
+    assert figures["rf_level_mv"] == pytest.approx(0.5e3 * generate.RF_AMPLITUDE, rel=0.03)
+
+
+def test_edge_time_of_a_known_step(clean):
+    # (1 + tanh(t / tau)) / 2 passes 10% and 90% 2 atanh(0.8) tau apart
+    assert clean["edge_ps"] == pytest.approx(1e12 * 2 * np.arctanh(0.8) * generate.EDGE_TIME, rel=0.05)
+
+
+def test_edge_time_of_a_linear_ramp():
+    time = np.linspace(0, 4e-9, 4001)
+    diff = np.clip((time - 1e-9) / 200e-12, -1, 1) - np.clip((time - 3e-9) / 200e-12, 0, 2)
+    found = chips.edge_times(time, diff, np.array([0.5e-9, 2e-9, 3.8e-9]))
+    # 400 ps from -1 to +1, so 320 ps from 10% to 90% of the step
+    assert found == pytest.approx([320e-12, 320e-12], rel=0.01)

@@ -17,10 +17,12 @@ op_latch_tail_min_v =  9.0e-01 at=  2.884288e-07
 """
 
 
-def run_folder(tmp_path, text, case="ss_cold_chip_rate_500.0_chips_16.0_vdd_1.62"):
+def run_folder(tmp_path, text, case="ss_cold_chip_rate_500.0_chips_128.0_vdd_1.62",
+               post="chip_errors = 0\ntail_vds_min_v = 0.141\n"):
     folder = tmp_path / "run" / "spec" / "chip" / case
     folder.mkdir(parents=True)
     (folder / "run.log").write_text(text)
+    (folder / "post.log").write_text(post)
     return tmp_path / "run"
 
 
@@ -29,6 +31,12 @@ def test_reads_corner_rate_and_first_value(tmp_path):
     assert (corner, rate) == ("ss_cold", 500.0)
     assert figures["op_latch_tail_min_v"] == pytest.approx(0.180899)
     assert figures["op_ck_high_v"] == pytest.approx(1.189773)
+    assert figures["tail_vds_min_v"] == pytest.approx(0.141)
+
+
+def test_missing_post_figure_fails(tmp_path):
+    with pytest.raises(optable.TableError, match="tail_vds_min_v"):
+        optable.read_run(run_folder(tmp_path, LOG, post="chip_errors = 0\n"))
 
 
 def test_missing_quantity_fails(tmp_path):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from maize import reference
+from maize import latches, reference
 from maize.measure import CARRIER_HZ
 
 CHIP_COLUMNS = ["bclk", "rst", "ck", "ckb", "rsp", "rsn", "pnp", "pnn", "rfp", "rfn", "lop", "lon",
@@ -175,6 +175,34 @@ def chip_record(chip_rate=500, chips=64, code=None, levels=None, excursions=None
     # supply
     columns["idd"] = IDLE_CURRENT + EDGE_CURRENT * _pulses(time, clock_edges, EDGE_CURRENT_WIDTH)
     columns["vdd"] = np.full_like(time, SUPPLY)
+    return time, columns
+
+
+# latch record (s, V)
+LATCH_PERIOD = 2e-9
+LATCH_RELEASE = 3.3 * LATCH_PERIOD
+
+
+def latch_record(read_scale=None, hold_scale=None, tail_dips=None, periods=14, step=5e-12):
+    """A latch record: square clock, each latch at 0.2*SUPPLY times its scale in its read and hold phases.
+
+    The masters read while CK is low. read_scale and hold_scale map a latch to its scale in that
+    phase, and tail_dips maps a tail to its least level (V) from the middle of the record on.
+    """
+    read_scale, hold_scale, tail_dips = read_scale or {}, hold_scale or {}, tail_dips or {}
+    time = np.arange(0, periods * LATCH_PERIOD + step / 2, step)
+    ck_high = np.mod(time, LATCH_PERIOD) < LATCH_PERIOD / 2
+    columns = {"ck": np.where(ck_high, 1.1, 0.8), "ckb": np.where(ck_high, 0.8, 1.1),
+               "rst": np.where(time < LATCH_RELEASE, SUPPLY, 0.0), "vdd": np.full_like(time, SUPPLY)}
+    for name in latches.LATCHES:
+        reading = ~ck_high if name[0] == "m" else ck_high
+        scale = np.where(reading, read_scale.get(name, 1.0), hold_scale.get(name, 1.0))
+        sign = np.where(np.mod(time, 4 * LATCH_PERIOD) < 2 * LATCH_PERIOD, 1.0, -1.0)
+        columns[name] = sign * scale * 0.2 * SUPPLY
+    for name in latches.TAILS:
+        columns[name] = np.full_like(time, 0.25)
+        if name in tail_dips:
+            columns[name][time > time[-1] / 2] = tail_dips[name]
     return time, columns
 
 
