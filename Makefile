@@ -8,13 +8,20 @@ CHIP_RUN = build/chip_tt
 
 .PHONY: chip test pytest signoff layout clean oppoints crossed rails logic flow datasheet cosim
 
-# chip bench at tt, 500 Mchip/s, 128 chips, then a plot of PNP-PNN and RFP-RFN
+# chip bench at tt, 500 Mchip/s, 128 chips: the run's own figures, then a plot of PNP-PNN and RFP-RFN
 # signoff sim judges every chip row on the run it is given, so rows of other conditions (power_125,
-# say) print as missed here and its status is non-zero on a healthy run. The plot is drawn whatever
-# it returns; the row lines it prints are the verdict, and `make test` is the sign-off.
+# say) would read as missed and its status is non-zero on a healthy run. Its printout goes to a log,
+# and the figures are measured again from the run's records; a run that left no record fails here.
 chip: layout
-	-$(SIGNOFF) sim $(CONFIG) chip --corner tt --at chip_rate=500 --at chips=128 --at vdd=1.8 \
-		--at temp=27 --samples 0 -j 1 --out $(CHIP_RUN)
+	rm -rf $(CHIP_RUN)
+	mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) chip --corner tt --at chip_rate=500 --at chips=128 --at vdd=1.8 \
+		--at temp=27 --samples 0 -j 1 --out $(CHIP_RUN) > $(CHIP_RUN).log 2>&1 || true
+	@run=$$(ls -d $(CHIP_RUN)/spec/chip/*/ 2>/dev/null | head -n 1); \
+	echo "MAIZE chip bench: tt, 1.8 V, 27 C, 500 Mchip/s, 128 chips compared with the reference"; \
+	echo "(extracted register, other blocks as schematics; simulator log in $(CHIP_RUN).log)"; \
+	$(PYTHON) -m maize.chips --file "$${run}chip.dat" --latches "$${run}latches.dat" \
+		--chip-rate 500 --chips 128
 	$(PYTHON) -m maize.plot $$(ls $(CHIP_RUN)/spec/chip/*/chip.dat | head -n 1) build/chip_tt.png \
 		--title "MAIZE chip bench, tt, 500 Mchip/s"
 
@@ -36,16 +43,16 @@ signoff: layout
 clean:
 	rm -rf build
 
-# operating points at ss_cold and ff_cold, both rates, from short chip runs (transient)
+# operating points at ss_cold and ff_cold, both rates, from 128-chip runs (transient)
 # signoff sim exits non-zero when any row misses at the corner it is given (the tt power rows
 # at ss_cold, say), so its status is ignored here; maize.optable fails on a run that did not finish.
 OP_RUNS = build/op_ss_cold_500 build/op_ss_cold_125 build/op_ff_cold_500 build/op_ff_cold_125
 oppoints: layout
 	rm -rf $(OP_RUNS)
-	-$(SIGNOFF) sim $(CONFIG) chip --corner ss_cold --at chip_rate=500 --at chips=16 --at vdd=1.62 --at temp=-40 --samples 0 -j 1 --out build/op_ss_cold_500
-	-$(SIGNOFF) sim $(CONFIG) chip --corner ss_cold --at chip_rate=125 --at chips=16 --at vdd=1.62 --at temp=-40 --samples 0 -j 1 --out build/op_ss_cold_125
-	-$(SIGNOFF) sim $(CONFIG) chip --corner ff_cold --at chip_rate=500 --at chips=16 --at vdd=1.98 --at temp=-40 --samples 0 -j 1 --out build/op_ff_cold_500
-	-$(SIGNOFF) sim $(CONFIG) chip --corner ff_cold --at chip_rate=125 --at chips=16 --at vdd=1.98 --at temp=-40 --samples 0 -j 1 --out build/op_ff_cold_125
+	-$(SIGNOFF) sim $(CONFIG) chip --corner ss_cold --at chip_rate=500 --at chips=128 --at vdd=1.62 --at temp=-40 --samples 0 -j 1 --out build/op_ss_cold_500
+	-$(SIGNOFF) sim $(CONFIG) chip --corner ss_cold --at chip_rate=125 --at chips=128 --at vdd=1.62 --at temp=-40 --samples 0 -j 1 --out build/op_ss_cold_125
+	-$(SIGNOFF) sim $(CONFIG) chip --corner ff_cold --at chip_rate=500 --at chips=128 --at vdd=1.98 --at temp=-40 --samples 0 -j 1 --out build/op_ff_cold_500
+	-$(SIGNOFF) sim $(CONFIG) chip --corner ff_cold --at chip_rate=125 --at chips=128 --at vdd=1.98 --at temp=-40 --samples 0 -j 1 --out build/op_ff_cold_125
 	$(PYTHON) -m maize.optable doc/operating_points.md $(OP_RUNS)
 
 # crossed corners, one short bench a block, outside CI; the results go into doc/corners.md
@@ -71,9 +78,10 @@ flow:
 	sh flow/run.sh
 
 # datasheet curves from runs made here (chip bench at tt, model bench at both slow corners), and the
-# electrical table from a sign-off record (VALUES, by default the last `signoff run` of maize.toml)
-VALUES ?= build/signoff/maize/spec/values.csv
-VALUES_RUN ?= the last sign-off run of signoff/maize.toml in build/signoff/maize
+# electrical table and spectrum from a sign-off record (RECORD, by default the last `signoff run` of
+# maize.toml, whose run folders hold every corner's figures)
+RECORD ?= build/signoff/maize/spec
+RECORD_RUN ?= the last sign-off run of signoff/maize.toml in build/signoff/maize
 DATASHEET_CHIPS = build/datasheet/chip/spec/chip
 DATASHEET_MODEL = build/datasheet/model/spec/model
 datasheet: layout
@@ -87,8 +95,8 @@ datasheet: layout
 		125 doc/datasheet_wave_125.png
 	$(PYTHON) -m maize.datasheet probability doc/datasheet_probability.png $(DATASHEET_MODEL)/ss_cold \
 		$(DATASHEET_MODEL)/ss_hot
-	$(PYTHON) -m maize.spectrum doc/datasheet_spectrum.png
-	$(PYTHON) -m maize.datasheet table $(VALUES) doc/datasheet.md --run "$(VALUES_RUN)"
+	$(PYTHON) -m maize.datasheet spectrum $(RECORD) doc/datasheet_spectrum.png
+	$(PYTHON) -m maize.datasheet table $(RECORD) doc/datasheet.md --run "$(RECORD_RUN)"
 
 # maize_ctrl in Icarus through d_cosim, driving the whole circuit at tt (schematic register, carrier
 # off) through one change from 500 to 125 Mchip/s, then the code after each release against the

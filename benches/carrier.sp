@@ -35,15 +35,22 @@ xbias vdd 0 iref rate vckh vbn vbm vbl rsw rswb vbn maize_bias
 xclk vdd 0 ckp ckn ck ckb vbn rsw rswb vckh maize_clkin
 
 * register and reset input, lumped on VBN, CK, CKB, RSW and RSWB
-* 25 latches of ten tail fingers with one clock device on each of CK and CKB, drains on VDD, and
-* their R_skew and load switches; then the reset pairs, the XOR and rstin's input pair.
-xtails held_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=250 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcks vdd ck held_tail 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xckbs vdd ckb held_tail 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrsws held_tail rsw held_tail 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgatetails gate_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=50 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xgates vdd vdd gate_tail 0 sky130_fd_pr__nfet_01v8_lvt w=31 l=0.15 ad=8.99 as=8.99 pd=62.58 ps=62.58
-xrswbs vdd rswb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 m=54 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The register's 20 latches of ten tail fingers and rstin's five of two, each with one clock device
+* on each of CK and CKB, drains on VDD, and their R_skew and load switches; then the reset pairs,
+* the XOR and rstin's input pair.
+xtails held_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=200 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcks vdd ck held_tail 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xckbs vdd ckb held_tail 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrsws held_tail rsw held_tail 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* rstin's five latches at a fifth of the tail: two fingers, W=2 clock devices and rate switch
+xrtails reset_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrcks vdd ck reset_tail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrckbs vdd ckb reset_tail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrrsws reset_tail rsw reset_tail 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgatetails gate_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=30 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xgates vdd vdd gate_tail 0 sky130_fd_pr__nfet_01v8_lvt w=20.6 l=0.15 ad=5.97 as=5.97 pd=41.78 ps=41.78
+xrswbs vdd rswb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 m=42 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrrswbs vdd rswb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire loads, the clock nets with the register's spine
 cwire_vbn vbn 0 80f

@@ -25,20 +25,26 @@ xbias vdd_bias 0 iref rate vckh vbn vbm vbl rsw rswb vbn maize_bias
 xclk vdd_bias 0 ckp ckn ck ckb vbn rsw rswb vckh maize_clkin
 
 * the rest of the IP on VBN, CK, CKB, RSW and RSWB, lumped
-* From the netlists: 25 latches (20 in the register, 5 in rstin) give 250 tail fingers under one
-* clock device of W=10 on each of CK and CKB a latch, with the devices' drains on VDD in place of the
-* read and hold pairs, so the tails sit at a latch tail's level and clkin drives every clock gate.
-* Each latch also has an R_skew switch on RSW and two load switches on RSWB.
-xtails held_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=250 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcks vdd ck held_tail 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xckbs vdd ckb held_tail 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrsws held_tail rsw held_tail 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* The two reset pairs (stage 3, rstin's OR), the XOR and rstin's input pair add 50 fingers, under
-* pairs whose on side sits at the CML high level, VDD (W = 8 + 8 + 10 + 5). The XOR and the input
-* pair add two load switches each on RSWB.
-xgatetails gate_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=50 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xgates vdd vdd gate_tail 0 sky130_fd_pr__nfet_01v8_lvt w=31 l=0.15 ad=8.99 as=8.99 pd=62.58 ps=62.58
-xrswbs vdd rswb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 m=54 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* From the netlists: the register's 20 latches give 200 tail fingers under one clock device of W=10
+* on each of CK and CKB a latch, with the devices' drains on VDD in place of the read and hold pairs,
+* so the tails sit at a latch tail's level and clkin drives every clock gate. Each latch also has an
+* R_skew switch on RSW and two load switches on RSWB.
+xtails held_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=200 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcks vdd ck held_tail 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xckbs vdd ckb held_tail 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrsws held_tail rsw held_tail 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* rstin's five latches at a fifth of the tail: two fingers, W=2 clock devices and rate switch
+xrtails reset_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrcks vdd ck reset_tail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrckbs vdd ckb reset_tail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrrsws reset_tail rsw reset_tail 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Stage 3's reset pair, rstin's OR set pair, the XOR and rstin's input pair add 30 fingers (15, 3,
+* 10 and 2), under pairs whose on side sits at the CML high level, VDD (W = 8 + 1.6 + 10 + 1). The
+* XOR adds two load switches of W=20 on RSWB, and rstin's latches and input pair twelve of W=4.
+xgatetails gate_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=30 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xgates vdd vdd gate_tail 0 sky130_fd_pr__nfet_01v8_lvt w=20.6 l=0.15 ad=5.97 as=5.97 pd=41.78 ps=41.78
+xrswbs vdd rswb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 m=42 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrrswbs vdd rswb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire loads, as in maize_top; the clock nets add the register's 150 fF spine
 cwire_vbn vbn 0 80f

@@ -12,6 +12,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from maize import spectrum  # noqa: E402
 from maize.chips import COLUMNS, mean_power_mw  # noqa: E402
 from maize.measure import MeasurementError  # noqa: E402
 from maize.plot import chip_figure  # noqa: E402
@@ -22,24 +23,52 @@ POWER_LIMITS_MW = {500.0: 32.0, 125.0: 17.0}
 TABLE_START = "<!-- electrical table: written by `make datasheet` (maize/datasheet.py) -->"
 TABLE_END = "<!-- end of electrical table -->"
 
-# datasheet rows: (row name in the sign-off record, parameter, unit, netlist)
-TABLE_ROWS = [
-    ("chip_errors", "Chip errors in 128 chips after reset", "chips", "extracted"),
-    ("single_crossing", "Buffer transitions crossing zero more than once", "transitions", "extracted"),
-    ("spike", "Clock-edge spike or reversal at PNP-PNN", "% of swing", "extracted"),
-    ("buffer_swing", "Buffer swing, differential peak-to-peak", "mV", "extracted"),
-    ("power_500", "Power at 500 Mchip/s", "mW", "extracted"),
-    ("power_125", "Power at 125 Mchip/s", "mW", "extracted"),
-    ("mismatch_64", "Chip errors in 64 chips, 1.62 V, mismatch samples", "chips", "extracted"),
-    ("carrier_phase", "Carrier phase between code states, 500 Mchip/s", "deg", "schematic"),
-    ("carrier_phase_125", "Carrier phase between code states, 125 Mchip/s", "deg", "schematic"),
-    ("residual_carrier", "Residual carrier, 500 Mchip/s", "dBc", "model, from schematic phasors"),
-    ("loop_stability", "Phase margin of the replica-bias loop", "deg", "schematic"),
-    ("startup", "Start-up, supply ramp to latch swing in band", "us", "schematic"),
-    ("race_margin", "Race margin in the register", "ps", "extracted"),
-    ("skew_dead_time", "Dead time between master and slave read windows", "ps", "schematic"),
-    ("model_vmin", "Model Vmin against the transistors' Vmin", "mV", "model and extracted"),
+# datasheet lines: parameter, bench, figure, other parameters of the runs, mismatch samples or the
+# nominal run, unit, netlist
+MAIN = {"chips": 128.0}
+TABLE_LINES = [
+    ("Chip errors after reset, 128 chips", "chip", "chip_errors", MAIN, False, "chips", "extracted"),
+    ("RF chip errors, 128 chips", "chip", "rf_chip_errors", MAIN, False, "chips", "extracted"),
+    ("Buffer transitions crossing zero more than once", "chip", "extra_crossings", MAIN, False,
+     "transitions", "extracted"),
+    ("Clock-edge spike or reversal at PNP-PNN", "chip", "spike_pct", MAIN, False, "% of swing",
+     "extracted"),
+    ("Buffer swing, differential peak-to-peak", "chip", "swing_mvppd", MAIN, False, "mV", "extracted"),
+    ("Buffer edge, 10 to 90%", "chip", "edge_ps", MAIN, False, "ps", "extracted"),
+    ("RF output, weakest chip, differential peak", "chip", "rf_level_mv", MAIN, False, "mV",
+     "extracted"),
+    ("RF output power into 100 ohm, median chip", "chip", "rf_power_dbm", MAIN, False, "dBm",
+     "extracted"),
+    ("Power", "chip", "power_mw", MAIN, False, "mW", "extracted"),
+    ("Drawn latches' swing against 0.2*VDD, worst", "chip", "latch_swing_error_pct", MAIN, False, "%",
+     "extracted"),
+    ("Least latch tail Vds", "chip", "tail_vds_min_v", MAIN, False, "V", "extracted"),
+    ("Chip errors in 64 chips, mismatch samples", "chip", "chip_errors", {"chips": 64.0}, True,
+     "chips", "extracted"),
+    ("Carrier phase between code states", "phase", "phase_deg", {}, True, "deg", "schematic"),
+    ("Code feedthrough onto the carrier", "phase", "feedthrough_pct", {}, True, "%", "schematic"),
+    ("Residual carrier", "carrier", "residual_carrier_dbc", {}, True, "dBc",
+     "model, from schematic phasors"),
+    ("Phase margin of the replica-bias loop", "loop", "phase_margin_deg", {}, False, "deg",
+     "schematic"),
+    ("Start-up, supply ramp to latch swing in band", "startup", "settle_us", {}, False, "us",
+     "schematic"),
+    ("Latch swing settling after a RATE change under RST", "rate", "rate_settle_us", {}, False, "us",
+     "schematic"),
+    ("Race margin in the register", "race", "race_margin_ps", {}, False, "ps", "extracted"),
+    ("Dead time between master and slave read windows", "skew", "dead_time_ps", {}, True, "ps",
+     "schematic"),
+    ("Stages off the start state after reset", "reset", "start_errors", {}, False, "stages",
+     "extracted"),
+    ("Model Vmin against the transistors' Vmin", "model", "vmin_delta_mv", {}, False, "mV",
+     "model and extracted"),
 ]
+
+PARAMETERS = ("chip_rate", "chips", "vdd", "temp", "release_phase", "code")
+_FIGURE_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*")
+_RUN_NAME = re.compile(r"(?P<corner>[a-z]+(?:_[a-z]+)*?)(?P<parameters>(?:_(?:" + "|".join(PARAMETERS)
+                       + r")_-?[0-9.]+)*)(?:_sample_(?P<sample>[0-9]+))?")
+LOGS = ("post.log", "command.log", "run.log")
 
 
 def read_values(path):
@@ -63,31 +92,102 @@ def read_values(path):
     return rows
 
 
-def rate_of(where):
-    """Chip rate (Mchip/s) named in a sign-off 'where', or None."""
-    match = re.search(r"chip_rate=([0-9.]+)", where)
-    return None if match is None else float(match.group(1))
+def run_name(name):
+    """Corner, parameters and sample (or None) of a run folder named as signoff names them."""
+    match = _RUN_NAME.fullmatch(name)
+    if match is None:
+        raise MeasurementError(f"{name}: not a run folder's name")
+    parameters = {}
+    text = match.group("parameters")
+    for parameter in PARAMETERS:
+        found = re.search(r"_" + parameter + r"_(-?[0-9.]+)(?=_|$)", text)
+        if found:
+            parameters[parameter] = float(found.group(1))
+    sample = match.group("sample")
+    return match.group("corner"), parameters, None if sample is None else int(sample)
 
 
-def electrical_table(rows, run):
-    """Markdown table of least, typical (median at tt) and greatest value of each row, a line per chip rate."""
-    lines = [f"From {run}.", "",
-             "| Parameter | Rate (Mchip/s) | Min | Typ | Max | Unit | Netlist |",
-             "|---|---|---|---|---|---|---|"]
-    for name, parameter, unit, netlist in TABLE_ROWS:
-        values = rows.get(name)
-        if not values:
-            lines.append(f"| {parameter} | | not measured | | | {unit} | {netlist} |")
+def logged_figures(folder):
+    """Figures printed as 'name = number' in a run folder's logs, the post's first, by name."""
+    figures = {}
+    for log in LOGS:
+        path = folder / log
+        if not path.is_file():
             continue
-        rates = sorted({rate_of(where) for where, _ in values}, key=lambda rate: -(rate or 0))
-        for rate in rates:
-            numbers = [value for where, value in values if rate_of(where) == rate]
-            typical = [value for where, value in values
-                       if rate_of(where) == rate and where.startswith("tt")]
-            typ = f"{statistics.median(typical):.5g}" if typical else ""
+        for line in path.read_text(errors="replace").splitlines():
+            match = _FIGURE_LINE.fullmatch(line)
+            if match is None:
+                continue
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                continue
+            figures.setdefault(match.group(1), value)
+    return figures
+
+
+def read_runs(spec):
+    """Every run of a sign-off record's spec folder: (bench, corner, parameters, sample, figures)."""
+    spec = Path(spec)
+    if not spec.is_dir():
+        raise MeasurementError(f"{spec}: no such folder")
+    runs = []
+    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+        for folder in sorted(path for path in bench.iterdir() if path.is_dir()):
+            corner, parameters, sample = run_name(folder.name)
+            runs.append((bench.name, corner, parameters, sample, logged_figures(folder)))
+    if not runs:
+        raise MeasurementError(f"{spec}: no runs")
+    return runs
+
+
+def _cell(value, corners):
+    return f"{value:.4g} ({', '.join(sorted(set(corners)))})"
+
+
+def table_line(runs, bench, figure, others, samples):
+    """By chip rate (or None): least and greatest value with their corners, typical, and the corners."""
+    found = {}
+    for run_bench, corner, parameters, sample, figures in runs:
+        rest = {name: value for name, value in parameters.items() if name != "chip_rate"}
+        if run_bench != bench or rest != others or (sample is not None) != samples:
+            continue
+        if figure not in figures:
+            raise MeasurementError(f"{bench} at {corner} {parameters}: no figure {figure}")
+        found.setdefault(parameters.get("chip_rate"), []).append((corner, figures[figure]))
+    lines = {}
+    for rate, values in found.items():
+        numbers = [value for _, value in values]
+        least, greatest = min(numbers), max(numbers)
+        typical = [value for corner, value in values if corner == "tt"]
+        lines[rate] = {
+            "min": _cell(least, [corner for corner, value in values if value == least]),
+            "max": _cell(greatest, [corner for corner, value in values if value == greatest]),
+            "typ": f"{statistics.median(typical):.4g}" if typical else "",
+            "corners": sorted({corner for corner, _ in values}),
+            "count": len(values),
+        }
+    return lines
+
+
+def electrical_table(runs, run):
+    """Markdown table of each line's least, typical (median at tt) and greatest value, a line per chip rate."""
+    lines = [f"From {run}.", "",
+             "| Parameter | Rate (Mchip/s) | Conditions | Min | Typ | Max | Unit | Netlist |",
+             "|---|---|---|---|---|---|---|---|"]
+    for parameter, bench, figure, others, samples, unit, netlist in TABLE_LINES:
+        found = table_line(runs, bench, figure, others, samples)
+        if not found:
+            lines.append(f"| {parameter} | | not measured | | | | {unit} | {netlist} |")
+            continue
+        for rate in sorted(found, key=lambda rate: -(rate or 0)):
+            line = found[rate]
+            corners = ", ".join(line["corners"])
+            conditions = (f"{corners}, {line['count']} mismatch samples in all" if samples
+                          else f"{corners}, each at its own supply and temperature")
             shown = "" if rate is None else f"{rate:g}"
-            lines.append(f"| {parameter} | {shown} | {min(numbers):.5g} | {typ} | {max(numbers):.5g} "
-                         f"| {unit} | {netlist} |")
+            lines.append(f"| {parameter} | {shown} | {conditions} | {line['min']} | {line['typ']} "
+                         f"| {line['max']} | {unit} | {netlist} |")
     return "\n".join(lines)
 
 
@@ -202,6 +302,23 @@ def probability_figure(runs):
     return figure
 
 
+def worst_figure(runs, bench, figure):
+    """Greatest value of a figure over every run of a bench."""
+    values = [figures[figure] for run_bench, _, _, _, figures in runs
+              if run_bench == bench and figure in figures]
+    if not values:
+        raise MeasurementError(f"no {bench} run printed {figure}")
+    return max(values)
+
+
+def spectrum_inputs(runs):
+    """Worst residual carrier (dBc) and chip edge (s) of a sign-off record, for the spectrum plot.
+
+    The spectrum takes linear edges, whose 10 to 90% time is 0.8 of the whole edge.
+    """
+    return worst_figure(runs, "carrier", "residual_carrier_dbc"), worst_figure(runs, "chip", "edge_ps") * 1e-12 / 0.8
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m maize.datasheet")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -215,8 +332,12 @@ def main(argv=None):
     curve = commands.add_parser("probability", help="model's error probability against supply")
     curve.add_argument("output", type=Path)
     curve.add_argument("runs", type=Path, nargs="+", help="model bench run folders")
-    table = commands.add_parser("table", help="electrical table from a sign-off values.csv")
-    table.add_argument("values", type=Path)
+    spectrum_plot = commands.add_parser("spectrum", help="the code's spectrum with the record's worst "
+                                        "residual carrier and edge")
+    spectrum_plot.add_argument("spec", type=Path, help="the record's spec folder")
+    spectrum_plot.add_argument("output", type=Path)
+    table = commands.add_parser("table", help="electrical table from a sign-off record's run folders")
+    table.add_argument("spec", type=Path, help="the record's spec folder (build/signoff/maize/spec)")
     table.add_argument("datasheet", type=Path)
     table.add_argument("--run", required=True, help="the run that made the values, in words")
     arguments = parser.parse_args(argv)
@@ -226,11 +347,15 @@ def main(argv=None):
             power_figure(power_points(arguments.records)).savefig(arguments.output, dpi=DPI)
         elif arguments.command == "probability":
             probability_figure(arguments.runs).savefig(arguments.output, dpi=DPI)
+        elif arguments.command == "spectrum":
+            residual, edge = spectrum_inputs(read_runs(arguments.spec))
+            print(f"residual carrier {residual:.4g} dBc, edge {edge * 1e12:.4g} ps")
+            spectrum.spectrum_figure(edge, residual).savefig(arguments.output, dpi=DPI)
         elif arguments.command == "waveform":
             waveform_figure(arguments.record, arguments.rate).savefig(arguments.output, dpi=DPI)
         else:
             text = arguments.datasheet.read_text()
-            table_text = electrical_table(read_values(arguments.values), arguments.run)
+            table_text = electrical_table(read_runs(arguments.spec), arguments.run)
             arguments.datasheet.write_text(replace_table(text, table_text))
     except (WaveFileError, MeasurementError) as error:
         print(f"maize.datasheet: {error}", file=sys.stderr)
