@@ -6,7 +6,7 @@ LFSR_CONFIG = signoff/maize_lfsr.toml
 GDS = build/gds/maize_lfsr.gds
 CHIP_RUN = build/chip_tt
 
-.PHONY: chip test pytest signoff layout clean oppoints crossed rails logic flow datasheet cosim
+.PHONY: chip test pytest signoff layout clean oppoints crossed rails logic flow datasheet cosim vmin_samples
 
 # chip bench at tt, 500 Mchip/s, 128 chips: the run's own figures, then a plot of PNP-PNN and RFP-RFN
 # signoff sim judges every chip row on the run it is given, so rows of other conditions (power_125,
@@ -97,6 +97,19 @@ datasheet: layout
 		$(DATASHEET_MODEL)/ss_hot
 	$(PYTHON) -m maize.datasheet spectrum $(RECORD) doc/datasheet_spectrum.png
 	$(PYTHON) -m maize.datasheet table $(RECORD) doc/datasheet.md --run "$(RECORD_RUN)"
+
+# transistors' Vmin of the twelve fixed-seed mismatch samples at ss_cold, each searched from the
+# nominal sample's, against the model's 1% to 99% range; about 40 minutes on four workers, outside CI
+VMIN_SAMPLES = build/vmin_samples
+vmin_samples: layout
+	rm -rf $(VMIN_SAMPLES)
+	-$(SIGNOFF) sim $(CONFIG) model --corner ss_cold --samples 0 -j 1 --out $(VMIN_SAMPLES)/nominal
+	start=$$(sed -n 's/^vmin_transistor_v = //p' $(VMIN_SAMPLES)/nominal/spec/model/ss_cold/command.log); \
+	test -n "$$start" || { echo "vmin_samples: the nominal search gave no Vmin"; exit 1; }; \
+	$(SIGNOFF) sim $(CONFIG) vmin_sample --corner ss_cold --samples 12 --at search_from=$$start -j 4 \
+		--out $(VMIN_SAMPLES)/samples > $(VMIN_SAMPLES)/samples.log 2>&1 || true
+	$(PYTHON) -m maize.vmin --table $(VMIN_SAMPLES)/nominal/spec/model/ss_cold/command.log \
+		$(VMIN_SAMPLES)/samples/spec/vmin_sample/*/command.log > doc/vmin_samples.md
 
 # maize_ctrl in Icarus through d_cosim, driving the whole circuit at tt (schematic register, carrier
 # off) through one change from 500 to 125 Mchip/s, then the code after each release against the

@@ -90,6 +90,18 @@ cwire_loadn loadn 0 6f
 + v(xs.sk) v(xs.tail) v(xs.dpg) v(xs.dng) v(sqp) v(sqn)
 + v(xnm.sk) v(xnm.tail) v(xnm.dpg) v(xnm.dng) v(nmp) v(nmn)
 + v(xns.sk) v(xns.tail) v(xns.dpg) v(xns.dng) v(nsp) v(nsn)
++ @m.xbias.xmrt.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xbias.xmin.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xmin.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xbias.xmps.msky130_fd_pr__pfet_01v8[gm] @m.xbias.xmps.msky130_fd_pr__pfet_01v8[gds]
++ @m.xbias.xmpsr.msky130_fd_pr__pfet_01v8[gm] @m.xbias.xmpsr.msky130_fd_pr__pfet_01v8[gds]
++ @m.xbias.xmnd.msky130_fd_pr__nfet_01v8[gm] @m.xbias.xmnd.msky130_fd_pr__nfet_01v8[gds]
++ @m.xbias.xmrt.msky130_fd_pr__nfet_01v8[id] @m.xm.xmrt.msky130_fd_pr__nfet_01v8[id]
++ @m.xm.xmrs2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xclk.xmrt.msky130_fd_pr__nfet_01v8[id] @m.xclk.xmrt.msky130_fd_pr__nfet_01v8[vds]
++ @m.xclk.xmrt.msky130_fd_pr__nfet_01v8[vdsat] @m.xclk.xmrm.msky130_fd_pr__pfet_01v8[id]
++ @m.xclk.xmrd.msky130_fd_pr__pfet_01v8[vgs] @m.xclk.xmrd.msky130_fd_pr__pfet_01v8[gm]
++ v(xclk.vckm) @m.xclk.xmrc.msky130_fd_pr__nfet_01v8_lvt[vgs]
++ @m.xclk.xmrc.msky130_fd_pr__nfet_01v8_lvt[gm]
 .option klu
 .csparam tstop={tstop}
 .tran {tstep} {tstop} {tstart} {tstep}
@@ -124,6 +136,53 @@ let vbn = v(vbn)
 let vckh = v(vckh)
 let replica_tail = v(xbias.replica_tail)
 let ota_out = v(xbias.ota_out)
+
+* bias and reset pair operating point, averaged over the record
+* The replica tail against its saturation voltage, the OTA's input device against its own, the
+* small-signal gain from the OTA output to VBN (both source devices, the rate-switched one on at
+* 500 Mchip/s), and the idle reset pair's current and switching voltage.
+let replica_vdsat = mean(@m.xbias.xmrt.msky130_fd_pr__nfet_01v8[vdsat])
+let ota_input_vds = mean(@m.xbias.xmin.msky130_fd_pr__nfet_01v8[vds])
+let ota_input_vdsat = mean(@m.xbias.xmin.msky130_fd_pr__nfet_01v8[vdsat])
+let vbn_source_gm = mean(@m.xbias.xmps.msky130_fd_pr__pfet_01v8[gm])
++ + mean(@m.xbias.xmpsr.msky130_fd_pr__pfet_01v8[gm])
+let vbn_source_gds = mean(@m.xbias.xmps.msky130_fd_pr__pfet_01v8[gds])
++ + mean(@m.xbias.xmpsr.msky130_fd_pr__pfet_01v8[gds])
+let vbn_diode_gm = mean(@m.xbias.xmnd.msky130_fd_pr__nfet_01v8[gm])
+let vbn_diode_gds = mean(@m.xbias.xmnd.msky130_fd_pr__nfet_01v8[gds])
+let reset_tail_ratio = mean(@m.xm.xmrt.msky130_fd_pr__nfet_01v8[id])
++ / mean(@m.xbias.xmrt.msky130_fd_pr__nfet_01v8[id])
+let reset_vdsat = mean(@m.xm.xmrs2a.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+
+* clkin's clock-level replica: the VBN source, the pfet diode above it, the mirror into VCKH
+* and the nfet diode at the foot of the VCKH chain
+let level_source_current = mean(@m.xclk.xmrt.msky130_fd_pr__nfet_01v8[id])
+let level_source_vds = mean(@m.xclk.xmrt.msky130_fd_pr__nfet_01v8[vds])
+let level_source_vdsat = mean(@m.xclk.xmrt.msky130_fd_pr__nfet_01v8[vdsat])
+let level_mirror_current = abs(mean(@m.xclk.xmrm.msky130_fd_pr__pfet_01v8[id]))
+let level_diode_vsg = abs(mean(@m.xclk.xmrd.msky130_fd_pr__pfet_01v8[vgs]))
+let level_diode_gm = mean(@m.xclk.xmrd.msky130_fd_pr__pfet_01v8[gm])
+let level_clamp_vgs = mean(@m.xclk.xmrc.msky130_fd_pr__nfet_01v8_lvt[vgs])
+let level_clamp_gm = mean(@m.xclk.xmrc.msky130_fd_pr__nfet_01v8_lvt[gm])
+let level_middle_v = mean(v(xclk.vckm))
+echo "replica_vdsat = $&replica_vdsat" > latch_op.txt
+echo "ota_input_vds = $&ota_input_vds" >> latch_op.txt
+echo "ota_input_vdsat = $&ota_input_vdsat" >> latch_op.txt
+echo "vbn_source_gm = $&vbn_source_gm" >> latch_op.txt
+echo "vbn_source_gds = $&vbn_source_gds" >> latch_op.txt
+echo "vbn_diode_gm = $&vbn_diode_gm" >> latch_op.txt
+echo "vbn_diode_gds = $&vbn_diode_gds" >> latch_op.txt
+echo "reset_tail_ratio = $&reset_tail_ratio" >> latch_op.txt
+echo "reset_vdsat = $&reset_vdsat" >> latch_op.txt
+echo "level_source_current = $&level_source_current" >> latch_op.txt
+echo "level_source_vds = $&level_source_vds" >> latch_op.txt
+echo "level_source_vdsat = $&level_source_vdsat" >> latch_op.txt
+echo "level_mirror_current = $&level_mirror_current" >> latch_op.txt
+echo "level_diode_vsg = $&level_diode_vsg" >> latch_op.txt
+echo "level_diode_gm = $&level_diode_gm" >> latch_op.txt
+echo "level_clamp_vgs = $&level_clamp_vgs" >> latch_op.txt
+echo "level_clamp_gm = $&level_clamp_gm" >> latch_op.txt
+echo "level_middle_v = $&level_middle_v" >> latch_op.txt
 
 set wr_singlescale
 set wr_vecnames

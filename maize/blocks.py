@@ -28,6 +28,10 @@ LATCH_COLUMNS = (["ck", "ckb", "reset", "slave_common", "slave_tail", "vbn", "vc
                   "ota_out"]
                  + [f"{kind}_{part}" for kind in KINDS for part in ("read", "gate", "out")])
 MIN_CLOSINGS = 8
+OPERATING_NAMES = ("replica_vdsat", "ota_input_vds", "ota_input_vdsat", "vbn_source_gm", "vbn_source_gds",
+                   "vbn_diode_gm", "vbn_diode_gds", "reset_tail_ratio", "reset_vdsat",
+                   "level_source_current", "level_source_vds", "level_source_vdsat", "level_mirror_current",
+                   "level_diode_vsg", "level_diode_gm", "level_clamp_vgs", "level_clamp_gm", "level_middle_v")
 
 OFFSET_LATCHES = 48
 OFFSET_SWEEP_V = (-0.1, 0.1, 1e-3)
@@ -302,9 +306,11 @@ class Blocks:
         for vdd, folder in zip(new, folders):
             path = folder / "latch.dat"
             try:
-                self.flip_flops[vdd] = flip_flop_figures(*read(path, LATCH_COLUMNS))
+                figures = flip_flop_figures(*read(path, LATCH_COLUMNS))
             except MeasurementError as error:
                 raise MeasurementError(f"{path}: {error}") from None
+            figures.update(read_figures(folder / "latch_op.txt", OPERATING_NAMES))
+            self.flip_flops[vdd] = figures
         return {vdd: self.flip_flops[vdd] for vdd in supplies}
 
     def offsets(self, vdd, flip_flop):

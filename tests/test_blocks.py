@@ -242,3 +242,23 @@ def test_offset_lines_are_separate_instances():
 def test_corner_settings_name_what_is_missing():
     with pytest.raises(MeasurementError, match="SIGNOFF_HEADER, SIGNOFF_NETLIST"):
         blocks.corner_settings({"SIGNOFF_VDD": "1.62", "SIGNOFF_TEMP": "-40", "SIGNOFF_DIR": "/tmp"})
+
+
+# operating point of the flip-flop run
+
+def test_latch_deck_prints_every_operating_figure():
+    text = blocks.LATCH_DECK.read_text()
+    printed = re.findall(r'echo "(\w+) = \$&\w+" >>? latch_op\.txt', text)
+    assert sorted(printed) == sorted(blocks.OPERATING_NAMES)
+
+
+def test_operating_figures_known_and_missing(tmp_path):
+    path = tmp_path / "latch_op.txt"
+    lines = [f"{name} = {index + 1}.5E-05" for index, name in enumerate(blocks.OPERATING_NAMES)]
+    path.write_text("\n".join(lines) + "\n")
+    figures = blocks.read_figures(path, blocks.OPERATING_NAMES)
+    assert figures["replica_vdsat"] == pytest.approx(1.5e-5)
+    assert figures["reset_vdsat"] == pytest.approx(9.5e-5)
+    assert figures["level_source_current"] == pytest.approx(10.5e-5)
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    fails_at(path, None, blocks.OPERATING_NAMES, "no figure level_middle_v")
