@@ -3,8 +3,9 @@
 .subckt maize_buf VDD VSS AP AN YP YN VBN RSWB
 
 * loads, R + 3R of one 257 ohm unit
-* With the switch on, R comes to 281 ohm, 0.45 V at 1.6 mA (1.25 times the
-* latch swing, since the tail is 6.4 latch tails and R is 0.195 of R0).
+* With the switch on, R comes to 281 ohm, 0.51 V a side at the tail's 1.81 mA at tt (currents
+* bench), about 1.4 times the latch swing; the tail is 64 latch-tail fingers at a higher Vds than a
+* latch tail's, so it carries 1.81 mA rather than 6.4 times 0.25 mA.
 XRAP YP MP VSS sky130_fd_pr__res_high_po w=2.85 l=1
 XRBP1 MP MP1 VSS sky130_fd_pr__res_high_po w=2.85 l=1
 XRBP2 MP1 MP2 VSS sky130_fd_pr__res_high_po w=2.85 l=1
@@ -24,7 +25,7 @@ XSN MN RSWB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 p
 * PNP-PNN (6.5% of the swing with the wide pair on Q10 at ff, 85 C, 1.62 V).
 XPP BN AP BS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPN BP AN BS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* a latch tail, 0.25 mA at 500 Mchip/s
+* a latch tail, 285 uA at tt and 500 Mchip/s (currents bench)
 XPT BS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * the latch's loads and rate switches, so the first stage swings as a latch does
 XPRP3 VDD BPM VSS sky130_fd_pr__res_high_po w=1.41 l=15.45
@@ -34,7 +35,7 @@ XPRN1 BNM BN VSS sky130_fd_pr__res_high_po w=1.41 l=4.35
 XPSP BPM RSWB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPSN BNM RSWB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* output pair, 1.6 mA at 0.15 V overdrive so the latch swing switches it fully
+* output pair, 1.81 mA at tt, 0.15 V overdrive so the latch swing switches it fully
 * 26 to 47 fF on each input, the most at balance
 XIP YN BP CS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XIN YP BN CS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -45,7 +46,7 @@ XIN YP BN CS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.5
 * swing for about 0.05 chip of settling at 500 Mchip/s.
 XCF YP YN sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
-* tail, 1.6 mA at 5 uA/um from VBN, in latch-tail fingers
+* tail, 64 latch-tail fingers from VBN, 1.81 mA at tt and 500 Mchip/s, 0.52 mA at 125 (currents bench)
 XT CS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=64
 
 .ends maize_buf
