@@ -39,21 +39,27 @@ Ikick SN 0 pulse(0 20u {ramp + 20n} 100p 100p 1n 1)
 XBUF VDD 0 SP SN PNP PNN VBN RSWB maize_buf
 
 * the rest of the IP on VBN, CK, CKB, RSW and RSWB, lumped
-* From the netlists: 25 latches (20 in the register, 5 in rstin), 2 of them drawn out above. The
-* other 23 give 230 tail fingers under one clock device of W=10 on each of CK and CKB a latch, with
-* the devices' drains on VDD in place of the read and hold pairs, so the tails sit at a latch
-* tail's level and clkin drives every clock gate. Each latch also has an R_skew switch on RSW and
-* two load switches on RSWB.
-XTAILS held_tail VBN 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=230 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XCKS VDD CK held_tail 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=23 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCKBS VDD CKB held_tail 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=23 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRSWS held_tail RSW held_tail 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=23 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* The two reset pairs (stage 3, rstin's OR), the XOR and rstin's input pair add 50 fingers, under
-* pairs whose on side sits at the CML high level, VDD (W = 8 + 8 + 10 + 5). The XOR and the input
-* pair add two load switches each on RSWB.
-XGATETAILS gate_tail VBN 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=50 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XGATES VDD VDD gate_tail 0 sky130_fd_pr__nfet_01v8_lvt w=31 l=0.15 ad=8.99 as=8.99 pd=62.58 ps=62.58
-XRSWBS VDD RSWB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 m=50 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* From the netlists: 20 register latches, 2 of them drawn out above, and rstin's 5 at a fifth of the
+* tail. Their 18 x 10 + 5 x 2 tail fingers sit under the clock devices of each latch (two W=5 fingers a
+* side in the register, W=2 in rstin), with the devices' drains on VDD in place of the read and hold
+* pairs, so the tails sit at a latch tail's level and clkin drives every clock gate. Each latch also
+* has an R_skew switch on RSW and two load switches on RSWB.
+XTAILS held_tail VBN 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=190 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCKS VDD CK held_tail 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=36 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCKBS VDD CKB held_tail 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=36 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCKSR VDD CK held_tail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCKBSR VDD CKB held_tail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRSWS held_tail RSW held_tail 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=18 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRSWSR held_tail RSW held_tail 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRSWBS VDD RSWB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 m=36 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRSWBSR VDD RSWB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Stage 3's reset pair, rstin's set pair, the XOR and rstin's input pair add 15 + 3 + 10 + 2 tail
+* fingers, under pairs whose on side sits at the CML high level, VDD (W = 8 + 1.6 + 10 + 1). The XOR
+* and the input pair add two load switches each on RSWB.
+XGATETAILS gate_tail VBN 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=30 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XGATES VDD VDD gate_tail 0 sky130_fd_pr__nfet_01v8_lvt w=20.6 l=0.15 ad=5.97 as=5.97 pd=41.78 ps=41.78
+XGATESWBS VDD RSWB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XGATESWBSR VDD RSWB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire loads, as in maize_top, and the spine and data nets of a schematic register
 CWVBN VBN 0 80f

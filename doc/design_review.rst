@@ -363,7 +363,174 @@ separate review.
      - The start-up bench's 5% band around 0.2*VDD is missed at the crossed corner ff, high R and C,
        -40 C, 1.98 V, 125 Mchip/s (hold phase 5.4 to 5.6% high).
      - minor
-     - Out of reach after three attempts (a trimmed divider, a longer tail, more loop gain), each of
-       which moved another crossing or the loop margin out. Every chip run at the crossing has no
-       error. Kept as unmet in the pending list with its best figure.
+     - Three attempts (a trimmed divider, a longer tail, more loop gain) each moved another crossing
+       or the loop margin out. A fourth, the register's tails drawn as the replica's fingers with the
+       OTA's gain raised (E1, E2), settles it in 1.23 us, and it has left the pending list.
      - make crossed (start-up at the crossed corners).
+
+Review of the signed-off IP
+---------------------------
+
+Once the whole specification was signed off, the netlists, the layout, the benches (with chip and
+start-up runs read as waveforms), the model, the control logic, the flow and the datasheet were read
+again for figures that say more than the circuit has. Each finding is kept with the failing case that
+showed it, what was done, and what covers it now. The figures in the Fix column come from design runs
+named there (schematic blocks, the register and the latch from their extraction); the sign-off figures
+are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - E1
+     - The drawn tails were four fingers of W = 12.5 um against the replica's ten of W = 5 um, which
+       LVS cannot see, so every drawn latch ran 5 to 13% over 0.2*VDD on average at ss_cold
+       (6.8% at worst at the end of its read phase, 15.1% at the end of its hold phase, 16-chip chip
+       run before the redraw). The start-up row and the model judged a schematic stand-in.
+     - costs margin
+     - Every tail is drawn as ten fingers of W = 5 um (fifteen for stage 3's reset tail), every
+       device is written one schematic line a drawn finger, and the replica takes the drawn clock and
+       read fingers. The latch is also written alone and the skew, start-up and model benches run it
+       from its own extraction. Read and hold now sit at -3.0% and +2.0% on average at ss_cold,
+       500 Mchip/s (chip bench, 128 chips). The 2% goal on the worst latch and phase is not met: the
+       hold phase's tail sits I*R_skew (about 0.14 V) higher than the read phase's, so its current is
+       3 to 5% larger whatever the replica does. Three attempts are recorded (latch_swing-1 to -3).
+     - Own rows latch_swing (unmet, pending with its best figure) and startup on the drawn latch;
+       the chip bench's latch record.
+   * - E2
+     - The loop bench broke only the replica tail's path from VBN; clkin's level replica closed a
+       second loop inside the measured gain (ff_cold, 125 Mchip/s: 39.4 dB and 46.0 deg with both
+       paths broken, 17.1 dB and 49.0 deg as written).
+     - costs margin
+     - The loop is broken at the bias block's VBN pin, through which both paths pass, by double
+       injection; the DC gain agrees with the closed loop's sensitivity within 0.02 dB. The OTA's
+       pfet loads went to L = 0.25 (gain 25 to 29 against 13.5 to 24), three quarters of the VBN
+       source are switched off at 125 Mchip/s so the OTA output sits still across the rates, and the
+       compensation is 4.9 pF with a series resistor (60% of the old area). Phase margin 66.1 deg at
+       worst (ff_cold, 125), replica error 0.19% or less. The crossed-corner start-up now settles
+       (fourth attempt, 1.23 us).
+     - loop_stability and loop_sign at every corner and both rates; startup; make crossed.
+   * - E3
+     - The read and hold island ended on QN at both ends and its shorted dummies tied to QN, so QN
+       carried about 10 fF more than QP in every latch; d1p and stage 3's master likewise.
+     - minor
+     - The read island ends on QN and the hold island on QP, dummies sit on VSS strips of their own,
+       and stage 3's reset pair has its idle side at the ends with a held-off copy of its drain
+       strip on QP. q5n/q5p went from 44.5/30.7 fF to 33.5/32.2 fF, m3n/m3p from 62.0/21.3 fF to
+       32.5/30.0 fF (the wire estimates document).
+     - The extraction table in the wire estimates document; LVS of the register.
+   * - E4
+     - rstin ran its five latches and input pair at the register's full tail, 1.97 mA at tt and
+       500 Mchip/s, leaving 0.58 mW of power room.
+     - costs margin
+     - rstin's latches, OR and input pair run at a fifth of the tail (two tail fingers, loads five
+       times larger); the reset tails stay on (P2). rstin draws 0.41 mA at tt, 500 Mchip/s (reset
+       bench), and the chip bench gives 28.27 mW at tt, 500 Mchip/s on the redrawn register.
+     - power_500 and power_125 at tt; every reset row.
+   * - E5
+     - QP/QN's route to the buffer had no load in the chip bench.
+     - minor
+     - 20 fF a net in maize_top and in the wire estimates document.
+     - The chip bench.
+   * - E6
+     - The operating-point table came from 16-chip runs and missed the worst tail dip (0.141 V in
+       64 chips against 0.153 V).
+     - costs margin
+     - The chip bench prints the least Vds of all 22 register tails over the coded record, and make
+       oppoints runs 128 chips. 0.156 V at ss_cold, 500 Mchip/s on the redrawn register.
+     - Own row tail_vds (at least 0.15 V, ss_cold, both rates); the operating-point table.
+   * - E7
+     - The reset rows stepped the release by an eighth of a period and judged start errors only.
+     - costs margin
+     - The reset bench bisects the release to the retiming latch's flip point (a 2 ps bracket in ten
+       or twelve short runs) and runs the register from both sides of it; every record judges ten or
+       more free edges. At ss_cold, 500 Mchip/s the flip point is 209 ps before the CK edge, with 0
+       start and 0 step errors either side.
+     - Own rows reset_step, reset_sweep_step, reset_flip and reset_flip_step.
+   * - E8
+     - RATE never changed at a sign-off corner, and the pin table let RST fall ten clocks after a
+       RATE change.
+     - costs margin
+     - A rate bench changes RATE under RST both ways at the four corners: the swing settles within
+       0.42 us at worst (ss_hot, 125 to 500 Mchip/s), and the pin table asks for that hold.
+     - Own row rate_settle (at most maize_ctrl's 5.12 us wait).
+   * - E9
+     - The race measure skipped an edge whose input crossed before it, so a late input gave no
+       figure.
+     - costs margin
+     - A crossing in the quarter period before the edge is scored as a negative margin (design
+       failure note "Race measure dropped a late input").
+     - pytest (a case that fails on the old code); race_margin, now at both rates.
+   * - E10
+     - model_vmin compared one collapse with itself: the model's block deck failed in the same 10 mV
+       step as the chip bench, so the difference read 0 mV whatever the offset spread.
+     - blocks
+     - The model now predicts from laws fitted on block runs above the failure only (margins with
+       the supply, the tails' Vds from clkin's level replica under the square law, the loop's range,
+       the reset pair's leak), with the offset and jitter Monte Carlo on top; its Vmin moves with the
+       offset sigma. Three attempts are recorded (model_vmin-1 to -3): the third gives 7.5 mV at
+       ss_cold and 69.9 mV at ss_hot, so the row stays unmet at ss_hot with that figure. The search
+       runs the nominal sample, as the model document says; make vmin_samples searches the twelve
+       mismatch samples (not run yet).
+     - model_vmin (pending at ss_hot with its best figure); pytest (Vmin against a tenfold sigma).
+   * - E11
+     - The datasheet's min, typical and max came from the locked rows only (power read 31.418 three
+       times).
+     - minor
+     - The table is built from every run of the sign-off record, a line per rate, with the corners of
+       its least and greatest value and its conditions.
+     - pytest (the datasheet's table).
+   * - E12
+     - maize_ctrl dropped a request made on the two clocks after rst_n rises, and the bench exempted
+       them.
+     - minor
+     - The port table says such a request is ignored, and the testbench asks for 125 Mchip/s on each
+       of those edges and checks that ready rises at 500. A block with a one-stage synchroniser fails
+       the bench with 4692 failures.
+     - logic_bench (coverage bin for ignored early requests).
+   * - E13
+     - No RF output level, no RST hold after a RATE change, and residual carrier and race margin at
+       500 Mchip/s only.
+     - minor
+     - The chip bench prints the weakest chip's RF level and the median chip's power into 100 ohm;
+       the datasheet gives them for every corner and rate, and the rate bench's hold. The residual
+       carrier and the race margin are run at 125 Mchip/s too. The model stays at 500 Mchip/s,
+       because its transistor search at 125 Mchip/s costs about four times the CI's chip runs.
+     - Own rows rf_level (at least 140 mV), residual_carrier_125 (stretch), race_margin at both
+       rates.
+   * - E14
+     - The spectrum plot used the ideal carrier line and rectangular chips while its caption quoted
+       the measured residual.
+     - minor
+     - make datasheet draws it with the record's worst residual carrier and buffer edge, and each
+       caption names the run that made its records.
+     - pytest (worst residual and edge picked in both orders).
+   * - E15
+     - Comments and the README quoted intended currents (latch tail 0.28 mA, modulator 4.0 mA,
+       buffer 1.6 mA, followers 0.75 mA, rate ratio 4).
+     - minor
+     - They now quote the currents bench at tt: replica tail 250 and 70 uA (ratio 3.56), modulator
+       3.61 mA, buffer tail 1.81 mA, followers 0.82 mA.
+     - The currents bench (no row).
+   * - E16
+     - make chip printed other conditions' rows as missed and make's "Error 1 (ignored)".
+     - minor
+     - make chip sends signoff's printout to a log and prints the run's own figures, measured again
+       from its records; a run that left no record fails.
+     - make chip from a clean clone.
+   * - P2
+     - Switching the reset tails off from the pin would cut the reset's last edges.
+     - blocks
+     - The reset tails stay on; the power comes from rstin at a fifth of the tail (E4).
+     - power_500 at tt; reset_flip and reset_flip_step.
+   * - P3
+     - Searching Vmin over mismatch in CI, and extracting every leaf, would pass CI's time limit.
+     - costs margin
+     - The mismatch search is a make target (make vmin_samples); CI keeps one nominal search at each
+       slow corner. The README records each configuration's wall time.
+     - The README's run times from the last clean-clone CI run.

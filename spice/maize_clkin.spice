@@ -5,9 +5,9 @@
 * lvt at 15 uA/um switches on the 300 mV peak input; inputs sit at VDD-0.3 V
 XMA1 bn CKP as VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMA2 bp CKN as VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 0.6 mA at 500 Mchip/s, 5 uA/um like every tail
+* 24 latch-tail fingers, 0.67 mA at tt and 500 Mchip/s (currents bench)
 XMAT as VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* R = 0.83 kohm, 0.5 V a side at 0.6 mA; RSWB high at 125 Mchip/s adds 3R
+* R = 0.83 kohm, 0.55 V a side at 0.67 mA; RSWB high at 125 Mchip/s adds 3R
 XRBP3 VDD bpm VSS sky130_fd_pr__res_high_po w=2.85 l=20.67
 XRBP1 bpm bp VSS sky130_fd_pr__res_high_po w=2.85 l=6.05
 XRBN3 VDD bnm VSS sky130_fd_pr__res_high_po w=2.85 l=20.67
@@ -28,7 +28,7 @@ XMSP apm RSWB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58
 XMSN anm RSWB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * followers
-* 0.75 mA slews the 0.3 pF clock net at about 2.5 V/ns on the falling edge
+* 0.82 mA at tt and 500 Mchip/s (currents bench) slews the clock net on the falling edge
 XMFP VDD AP FP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMFN VDD AN FN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMFPS FP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=30 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -5,7 +5,8 @@
 * because copies made with m= share one mismatch draw.
 
 * tail
-* 0.25 mA at 500 Mchip/s, 5 uA/um at L=0.5 keeps Vdsat near 0.12 V at ss_cold; the replica's fingers
+* 250 uA at tt and 500 Mchip/s, 70 uA at 125 (currents bench, the replica's tail); 5 uA/um at L=0.5
+* keeps Vdsat near 0.12 V at ss_cold; the replica's fingers
 XMT tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=10 ad=1.5 as=1.8 pd=5.6 ps=6.72
 
 * clock pair, two fingers a side
@@ -46,12 +47,13 @@ XMH2A QP QN sh VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=1.5 as=0.75 pd=6.
 XMH2B QP QN sh VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=1.5 as=0.75 pd=6.2 ps=3.1
 
 * loads
-* R0 = 1.28 kohm, so 0.25 mA gives 0.32 V at 500 Mchip/s; RSWB high at 125 adds 3R0
+* R0 = 1.28 kohm with the switch in series, 0.36 V at tt and 500 Mchip/s; RSWB high at 125 adds 3R0
 XRP3 VDD pm VSS sky130_fd_pr__res_high_po_1p41 l=15.45
 XRP1 pm QP VSS sky130_fd_pr__res_high_po_1p41 l=4.35
 XRN3 VDD nm VSS sky130_fd_pr__res_high_po_1p41 l=15.45
 XRN1 nm QN VSS sky130_fd_pr__res_high_po_1p41 l=4.35
-* Ron near 150 ohm at ss_cold, a tenth of R0, so the rate ratio stays near 4
+* Ron near 150 ohm at ss_cold, a tenth of R0, stays in series at 500 Mchip/s, so the tails' rate
+* ratio is 3.56 at tt rather than 4
 XMLP pm RSWB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=12 as=6 pd=41.2 ps=20.6
 XMLN nm RSWB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=12 as=6 pd=41.2 ps=20.6
 .ends maize_latch

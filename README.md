@@ -114,12 +114,16 @@ recorded attempts.
 | maize_latch_rst | stage-3 master with the reset pair |
 | maize_xor | two-level CML XOR, lower pair driven straight from latch levels |
 | maize_lfsr | ten flip-flops, D1 = Q3 xor Q10; drawn (layout/maize_lfsr.py) and simulated from its extraction |
-| maize_buf | a latch-level stage, then the output pair at 1.25 times the latch swing |
-| maize_mod | Gilbert cell, 4.0 mA fixed, 100 ohm differential load |
+| maize_buf | a latch-level stage, then the output pair, 1.81 mA at tt and 500 Mchip/s |
+| maize_mod | Gilbert cell, 3.61 mA fixed at tt, 100 ohm differential load |
 
-The latch swing is held at 0.2*VDD by the replica loop, so every tail follows VBN. At 1.8 V and
-500 Mchip/s that is 0.36 V over R0 = 1.28 kohm, about 0.28 mA a latch, and a quarter of that at
-125 Mchip/s, where every load is four times larger. The modulator and the bias core do not follow the rate.
+The latch swing is held at 0.2*VDD by the replica loop, so every tail follows VBN. At 1.8 V the
+replica's tail, and every latch tail drawn as its copy, carries 250 uA at 500 Mchip/s and 70 uA at
+125 Mchip/s (`signoff sim signoff/maize.toml currents --corner tt --at chip_rate=125,500`, the
+operating point with the clock pins at their common mode). The ratio is 3.56 rather than the loads'
+4, because the load switch's own resistance stays in series at 500 Mchip/s. rstin runs its latches
+at a fifth of that tail, with loads five times larger. The modulator and the bias core do not follow
+the rate.
 
 The gate resistors delay each latch's data by a few tens of ps, so a latch has closed before the
 latch in front of it changes its input. This buys the race margin without faster clock edges or a
@@ -144,7 +148,7 @@ are met4, fed at the middle of each row, so the ground drop from the port to any
 | IREF | in | 50 uA into the pin | reference current |
 | CKP, CKN | in | sine, 600 mVppd at VDD-0.3 V, 50 ohm a side | chip clock, 500 or 125 MHz |
 | RST | in | CMOS, high = reset | held for ten or more clocks, released anywhere |
-| RATE | in | CMOS, high = 500 Mchip/s | changed only while RST is high |
+| RATE | in | CMOS, high = 500 Mchip/s | changed only while RST is high, and RST held at least 0.42 us after a change (the swing settles within that at every corner, rate bench) |
 | LOP, LON | in | 2.45 GHz, 200 mV a side from 50 ohm | carrier |
 | RFP, RFN | out | into 100 ohm differential and 200 fF a pad | modulated carrier |
 
@@ -204,15 +208,20 @@ make chip     # the main job: chip bench at tt, 500 Mchip/s, 128 chips, and buil
 make test     # the tests: pytest, the layout, then signoff run on both configurations
 ```
 
-`make layout` draws build/gds/maize_lfsr.gds. signoff/maize_lfsr.toml judges the drawn register
-(DRC, LVS, extraction, the race margin), and signoff/maize.toml judges the whole IP with that
-extraction in place of the register's schematic. `make chip` draws its plot whatever signoff sim
-returns, because signoff sim judges every chip row on the run it is given (power_125 prints as missed
-on a 500 Mchip/s run); the row lines it prints are the verdict.
+`make layout` draws build/gds/maize_lfsr.gds and the latch alone, build/gds/maize_latch.gds.
+signoff/maize_lfsr.toml judges both as drawn (DRC, LVS, extraction, the register's race margin), and
+signoff/maize.toml judges the whole IP with the register's extraction in place of its schematic and
+the latch's in the benches that run single latches. `make chip` prints the run's own figures (chips
+compared, chip and RF chip errors, spike, swing, power, RF level, the drawn latches' swing and the
+least tail Vds), measured again from the run's records, and ends with status 0 on a healthy run;
+signoff sim's printout, which judges every chip row on the one run and so shows rows of other
+conditions as missed, goes to build/chip_tt.log.
 
 Longer runs are make targets outside CI: `make crossed` runs one short bench a block at the crossed
 corners (doc/corners.md), `make rails` runs the chip bench with the register's rail resistance at
-ss_cold, and `make oppoints` rewrites the operating-point table in doc/operating_points.md.
+ss_cold, and `make oppoints` rewrites the operating-point table in doc/operating_points.md from
+128-chip runs. `make vmin_samples` searches the transistors' Vmin of the twelve fixed-seed mismatch
+samples at ss_cold and compares them with the model's 1% to 99% range; it has not been run yet.
 `make cosim` runs maize_ctrl in Icarus, through ngspice's d_cosim, against the whole circuit at tt
 with the schematic register and the carrier off. The controller takes the chip from power-up to ready
 at 500 Mchip/s and then, on request, to 125 Mchip/s, while a model of the clock source follows RATE as
