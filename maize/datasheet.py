@@ -50,21 +50,27 @@ TABLE_LINES = [
     ("Residual carrier", "carrier", "residual_carrier_dbc", {}, True, "dBc",
      "model, from schematic phasors"),
     ("Phase margin of the replica-bias loop", "loop", "phase_margin_deg", {}, False, "deg",
-     "schematic"),
+     "schematic, register extracted"),
+    ("Replica swing against 0.2*VDD", "loop", "replica_error_size_pct", {}, False, "%",
+     "schematic, register extracted"),
     ("Start-up, supply ramp to latch swing in band", "startup", "settle_us", {}, False, "us",
-     "schematic"),
+     "schematic, latches extracted"),
     ("Latch swing settling after a RATE change under RST", "rate", "rate_settle_us", {}, False, "us",
-     "schematic"),
+     "schematic, latches extracted"),
     ("Race margin in the register", "race", "race_margin_ps", {}, False, "ps", "extracted"),
     ("Dead time between master and slave read windows", "skew", "dead_time_ps", {}, True, "ps",
-     "schematic"),
+     "latches extracted"),
     ("Stages off the start state after reset", "reset", "start_errors", {}, False, "stages",
      "extracted"),
+    ("Free-running steps off the code after reset", "reset", "step_errors", {}, False, "steps",
+     "extracted"),
+    ("Retiming latch's flip point against the CK edge", "reset", "flip_point_ps", {"flip_point": 1.0},
+     False, "ps", "extracted"),
     ("Model Vmin against the transistors' Vmin", "model", "vmin_delta_mv", {}, False, "mV",
      "model and extracted"),
 ]
 
-PARAMETERS = ("chip_rate", "chips", "vdd", "temp", "release_phase", "code")
+PARAMETERS = ("chip_rate", "chips", "vdd", "temp", "release_phase", "flip_point", "code")
 _FIGURE_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*")
 _RUN_NAME = re.compile(r"(?P<corner>[a-z]+(?:_[a-z]+)*?)(?P<parameters>(?:_(?:" + "|".join(PARAMETERS)
                        + r")_-?[0-9.]+)*)(?:_sample_(?P<sample>[0-9]+))?")

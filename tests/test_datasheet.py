@@ -32,8 +32,8 @@ def test_table_takes_least_typical_and_greatest_with_their_corners(tmp_path):
 
 def test_table_names_conditions_and_lines_not_measured(tmp_path):
     spec = tmp_path / "spec"
-    run_folder(spec, "loop", "tt_chip_rate_125", "ngspice says hello\nphase_margin_deg = 60\n", "run.log")
-    run_folder(spec, "loop", "ss_cold_chip_rate_125", "phase_margin_deg = 52.5\n", "run.log")
+    run_folder(spec, "loop", "tt_chip_rate_125", "ngspice says hello\nphase_margin_deg = 60\nreplica_error_size_pct = 0.1\n", "run.log")
+    run_folder(spec, "loop", "ss_cold_chip_rate_125", "phase_margin_deg = 52.5\nreplica_error_size_pct = 0.2\n", "run.log")
     table = datasheet.electrical_table(datasheet.read_runs(spec), "run X").splitlines()
     loop = next(line for line in table if line.startswith("| Phase margin"))
     assert [cell.strip() for cell in loop.split("|")[2:7]] == [
