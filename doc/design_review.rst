@@ -141,8 +141,10 @@ register from Magic's capacitance extraction with the other blocks as schematics
      - The loop bench prints the loop gain's phase at 10 Hz, wrapped into (-180, 180], as its own row
        loop_sign (within 30 deg of 0), and the margin is 180 deg less the largest wrapped phase where
        the loop still has gain. The planted fault loop_sign swaps the OTA's inputs in maize_bias.
-     - Own row loop_sign; the fault fails loop_stability (6.0 deg at tt, 500 Mchip/s) and loop_sign
-       (174 deg), in `signoff run` (faults).
+     - Own row loop_sign. With the loop broken at the VBN pin (E2) the swapped OTA latches the loop
+       at a rail, so the loop bench reads loop_sign 180 deg and the replica 100 to 230% off, or no
+       operating point at all at ss_cold, 125 Mchip/s; the fault is judged on startup, which never
+       settles (5.25 us at every corner and rate), in `signoff run` (faults).
    * - D3
      - The start-up row judged the replica alone.
      - blocks
@@ -414,7 +416,8 @@ are in the README.
        compensation is 4.9 pF with a series resistor (60% of the old area). Phase margin 66.1 deg at
        worst (ff_cold, 125), replica error 0.19% or less. The crossed-corner start-up now settles
        (fourth attempt, 1.23 us).
-     - loop_stability and loop_sign at every corner and both rates; startup; make crossed.
+     - loop_stability, loop_sign and replica_error (at most 1%) at every corner and both rates;
+       startup; make crossed.
    * - E3
      - The read and hold island ended on QN at both ends and its shorted dummies tied to QN, so QN
        carried about 10 fF more than QP in every latch; d1p and stage 3's master likewise.

@@ -91,16 +91,17 @@ recorded attempts.
 | View or check | State |
 |---|---|
 | Schematic (spice/, one block a file) | every block as transistors |
-| Layout of maize_lfsr | drawn, 302 x 130 um |
+| Layout of maize_lfsr | drawn, 302 x 130 um, every device finger for finger as its schematic |
+| Layout of maize_latch | drawn once in the register's script, and written alone for its own extraction |
 | DRC (the kit's KLayout deck and Magic's full rules) | clean |
-| LVS (Magic and netgen) | match, 376 devices and 11 ports |
+| LVS (Magic and netgen) | match: the register 388 devices and 11 ports, the latch 29 devices and 11 ports |
 | Extraction | capacitance only, about 3.2 pF of wiring |
-| Extracted simulation | every chip, race and reset bench runs the extracted register |
+| Extracted simulation | every chip, race, reset and loop bench runs the extracted register; the skew, start-up, rate and model benches run the extracted latch |
 | Schematic simulation | bias, clkin, rstin, buffer and modulator |
 | Model (chip-error probability, spectrum, residual carrier) | maize/model.py and maize/spectrum.py, fed by block runs at each corner; compared with the transistors' Vmin at ss_cold and ss_hot |
 | Control logic maize_ctrl | RTL, self-checking testbench and reset test in Icarus |
 | Its OpenROAD flow | sky130hd, slow and fast corners, 5% derate |
-| Planted faults | layout (lvtn off the read and hold pairs), circuit (OTA inputs swapped; swing-reference divider unit too short, which moves the model's swing) and logic (clock-stable count not cleared) |
+| Planted faults | layout (lvtn off the read and hold pairs), circuit (OTA inputs swapped, which latches the loop at a rail; swing-reference divider unit too short, which moves the model's swing) and logic (clock-stable count not cleared) |
 | Datasheet | doc/datasheet.md, with its curves made by `make datasheet` |
 
 ## Blocks
