@@ -308,21 +308,37 @@ def probability_figure(runs):
     return figure
 
 
-def worst_figure(runs, bench, figure):
-    """Greatest value of a figure over every run of a bench."""
-    values = [figures[figure] for run_bench, _, _, _, figures in runs
-              if run_bench == bench and figure in figures]
-    if not values:
-        raise MeasurementError(f"no {bench} run printed {figure}")
-    return max(values)
+def worst_by_rate(runs, bench, figure, others=None, default_rate=500.0):
+    """Greatest value of a figure over a bench's runs, by chip rate (Mchip/s).
 
-
-def spectrum_inputs(runs):
-    """Worst residual carrier (dBc) and chip edge (s) of a sign-off record, for the spectrum plot.
-
-    The spectrum takes linear edges, whose 10 to 90% time is 0.8 of the whole edge.
+    A run that names no rate ran at the bench's own default_rate. With others given, only runs
+    whose other parameters are exactly those count.
     """
-    return worst_figure(runs, "carrier", "residual_carrier_dbc"), worst_figure(runs, "chip", "edge_ps") * 1e-12 / 0.8
+    found = {}
+    for run_bench, _, parameters, _, figures in runs:
+        rest = {name: value for name, value in parameters.items() if name != "chip_rate"}
+        if run_bench != bench or figure not in figures or (others is not None and rest != others):
+            continue
+        rate = parameters.get("chip_rate", default_rate)
+        found[rate] = max(found.get(rate, figures[figure]), figures[figure])
+    if not found:
+        raise MeasurementError(f"no {bench} run printed {figure}")
+    return found
+
+
+def spectrum_inputs(runs, rates=spectrum.CHIP_RATES_MCHIPS):
+    """Worst residual carrier (dBc) and chip edge (s) at each rate of a sign-off record.
+
+    The edges are the buffer's from the chip bench's main runs. The spectrum takes linear edges,
+    whose 10 to 90% time is 0.8 of the whole edge.
+    """
+    residuals = worst_by_rate(runs, "carrier", "residual_carrier_dbc")
+    edges = worst_by_rate(runs, "chip", "edge_ps", MAIN)
+    missing = [rate for rate in rates if rate not in residuals or rate not in edges]
+    if missing:
+        raise MeasurementError(f"no residual carrier or edge at {', '.join(f'{rate:g}' for rate in missing)} Mchip/s")
+    return ({rate: residuals[rate] for rate in rates},
+            {rate: edges[rate] * 1e-12 / 0.8 for rate in rates})
 
 
 def main(argv=None):
@@ -354,9 +370,11 @@ def main(argv=None):
         elif arguments.command == "probability":
             probability_figure(arguments.runs).savefig(arguments.output, dpi=DPI)
         elif arguments.command == "spectrum":
-            residual, edge = spectrum_inputs(read_runs(arguments.spec))
-            print(f"residual carrier {residual:.4g} dBc, edge {edge * 1e12:.4g} ps")
-            spectrum.spectrum_figure(edge, residual).savefig(arguments.output, dpi=DPI)
+            residuals, edges = spectrum_inputs(read_runs(arguments.spec))
+            for rate in residuals:
+                print(f"{rate:g} Mchip/s: residual carrier {residuals[rate]:.4g} dBc, "
+                      f"edge {edges[rate] * 1e12:.4g} ps")
+            spectrum.spectrum_figure(edges, residuals).savefig(arguments.output, dpi=DPI)
         elif arguments.command == "waveform":
             waveform_figure(arguments.record, arguments.rate).savefig(arguments.output, dpi=DPI)
         else:

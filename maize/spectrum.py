@@ -180,7 +180,7 @@ def spectrum_figure(edge_time=0.0, residual_dbc=None, rates=CHIP_RATES_MCHIPS, z
     """MAIZE spectrum at each chip rate (Mchip/s): envelope and nulls, and the lines at the carrier.
 
     The carrier line is drawn at residual_dbc where a measured residual carrier is given, else at
-    the balanced modulator's.
+    the balanced modulator's. edge_time and residual_dbc may also map each rate to its own value.
     """
     import matplotlib
 
@@ -190,13 +190,16 @@ def spectrum_figure(edge_time=0.0, residual_dbc=None, rates=CHIP_RATES_MCHIPS, z
     code = maize_code()
     figure, axes = plt.subplots(2, len(rates), figsize=(7, 4), dpi=100)
     axes = np.asarray(axes).reshape(2, len(rates))
+    edges = edge_time if isinstance(edge_time, dict) else {rate: edge_time for rate in rates}
+    residuals = residual_dbc if isinstance(residual_dbc, dict) else {rate: residual_dbc for rate in rates}
     for column, rate in enumerate(rates):
         chip_rate = rate * 1e6
+        edge_time = edges[rate]
         frequencies, powers = line_spectrum(code, chip_rate, edge_time=edge_time, span=2.5)
         offsets = (frequencies - CARRIER_HZ) / 1e6
         carrier = offsets == 0
-        if residual_dbc is not None:
-            powers = np.where(carrier, residual_dbc, powers)
+        if residuals[rate] is not None:
+            powers = np.where(carrier, residuals[rate], powers)
         bottom = envelope_dbc(0.0, chip_rate, edge_time=edge_time) - 50
 
         # envelope

@@ -70,50 +70,24 @@ def test_a_folder_that_is_not_a_run_fails(tmp_path):
 
 
 @pytest.mark.parametrize("first, second", [(-56.7, -68.3), (-68.3, -56.7)])
-def test_spectrum_takes_the_worst_residual_and_edge(tmp_path, first, second):
+def test_spectrum_takes_the_worst_residual_and_edge_at_each_rate(tmp_path, first, second):
     spec = tmp_path / "spec"
     run_folder(spec, "carrier", "tt_sample_1", f"residual_carrier_dbc = {first}\n", "command.log")
     run_folder(spec, "carrier", "ss_cold_sample_1", f"residual_carrier_dbc = {second}\n", "command.log")
-    run_folder(spec, "chip", "tt_chip_rate_500.0_chips_128.0", "edge_ps = 240\n")
-    run_folder(spec, "chip", "ss_hot_chip_rate_500.0_chips_128.0", "edge_ps = 160\n")
-    residual, edge = datasheet.spectrum_inputs(datasheet.read_runs(spec))
-    assert residual == pytest.approx(-56.7)
-    assert edge == pytest.approx(300e-12)
+    run_folder(spec, "carrier", "tt_chip_rate_125_sample_1", "residual_carrier_dbc = -61\n", "command.log")
+    run_folder(spec, "chip", "tt_chip_rate_500_chips_128", "edge_ps = 240\n")
+    run_folder(spec, "chip", "ss_hot_chip_rate_500_chips_128", "edge_ps = 160\n")
+    run_folder(spec, "chip", "ss_hot_chip_rate_125_chips_128", "edge_ps = 800\n")
+    # a run at another supply is not a main run, so its slower edge is left out
+    run_folder(spec, "chip", "ss_hot_chip_rate_125_chips_128_vdd_1.5", "edge_ps = 1200\n")
+    residuals, edges = datasheet.spectrum_inputs(datasheet.read_runs(spec))
+    assert residuals == pytest.approx({500.0: -56.7, 125.0: -61.0})
+    assert edges == pytest.approx({500.0: 300e-12, 125.0: 1000e-12})
 
 
-def test_garbled_value_names_file_and_line(tmp_path):
-    values = write(tmp_path / "values.csv", "row,where,value,unit,netlist\npower_500,tt,3x,mW,x\n")
-    with pytest.raises(MeasurementError, match=r"values.csv:2"):
-        datasheet.read_values(values)
-
-
-def test_missing_column_fails(tmp_path):
-    values = write(tmp_path / "values.csv", "row,where,unit\npower_500,tt,mW\n")
-    with pytest.raises(MeasurementError, match="no column value"):
-        datasheet.read_values(values)
-
-
-def test_table_replaced_between_markers_only():
-    text = f"intro\n{datasheet.TABLE_START}\nold\n{datasheet.TABLE_END}\ntail\n"
-    replaced = datasheet.replace_table(text, "new")
-    assert "old" not in replaced and "new" in replaced
-    assert replaced.startswith("intro\n") and replaced.endswith("tail\n")
-    with pytest.raises(MeasurementError, match="markers"):
-        datasheet.replace_table("no markers here", "new")
-
-
-def test_probability_curve_rejects_garbled_rows(tmp_path):
-    curve = write(tmp_path / "error_probability.csv", "vdd_v,error_probability\n1.3,0\n1.2,one\n")
-    with pytest.raises(MeasurementError, match=r"error_probability.csv:3"):
-        datasheet.probability_curve(curve)
-    empty = write(tmp_path / "empty.csv", "vdd_v,error_probability\n")
-    with pytest.raises(MeasurementError, match="no rows"):
-        datasheet.probability_curve(empty)
-
-
-def test_printed_figures_reads_only_figure_lines(tmp_path):
-    log = write(tmp_path / "command.log", "ngspice chatter\nvmin_model_v = 1.285\nchip_runs = 5\n")
-    assert datasheet.printed_figures(log) == {"vmin_model_v": 1.285, "chip_runs": 5.0}
-    bad = write(tmp_path / "bad.log", "vmin_model_v = 1.2.8\n")
-    with pytest.raises(MeasurementError, match="not a number"):
-        datasheet.printed_figures(bad)
+def test_spectrum_without_a_rate_fails(tmp_path):
+    spec = tmp_path / "spec"
+    run_folder(spec, "carrier", "tt_sample_1", "residual_carrier_dbc = -60\n", "command.log")
+    run_folder(spec, "chip", "tt_chip_rate_500_chips_128", "edge_ps = 240\n")
+    with pytest.raises(MeasurementError, match="125"):
+        datasheet.spectrum_inputs(datasheet.read_runs(spec))

@@ -64,31 +64,57 @@ has them, a line for each chip rate at which it runs. Typical is the median at t
 does not run at tt.
 
 <!-- electrical table: written by `make datasheet` (maize/datasheet.py) -->
-From the CI run of 2026-12-20 on commit 2d38487 (`signoff run signoff/maize.toml` in `make test`, clean clone, empty HOME).
+From the CI run of 2026-12-20 on commit f84653e (`signoff run signoff/maize.toml` in `make test`, clean clone, empty HOME; the circuit and every bench are as on the later commit 9fa0cad, which changes only the planted fault's row).
 
-| Parameter | Rate (Mchip/s) | Min | Typ | Max | Unit | Netlist |
-|---|---|---|---|---|---|---|
-| Chip errors in 128 chips after reset | 500 | 0 | 0 | 0 | chips | extracted |
-| Chip errors in 128 chips after reset | 125 | 0 | 0 | 0 | chips | extracted |
-| Buffer transitions crossing zero more than once | 500 | 0 | 0 | 0 | transitions | extracted |
-| Buffer transitions crossing zero more than once | 125 | 0 | 0 | 0 | transitions | extracted |
-| Clock-edge spike or reversal at PNP-PNN | 500 | 1.8702 | 2.2304 | 3.0899 | % of swing | extracted |
-| Clock-edge spike or reversal at PNP-PNN | 125 | 1.5595 | 1.646 | 2.8322 | % of swing | extracted |
-| Buffer swing, differential peak-to-peak | 500 | 860.17 |  | 871.1 | mV | extracted |
-| Power at 500 Mchip/s | 500 | 31.418 | 31.418 | 31.418 | mW | extracted |
-| Power at 125 Mchip/s | 125 | 14.329 | 14.329 | 14.329 | mW | extracted |
-| Chip errors in 64 chips, 1.62 V, mismatch samples | 500 | 0 |  | 0 | chips | extracted |
-| Carrier phase between code states, 500 Mchip/s |  | 179.98 | 180 | 180.04 | deg | schematic |
-| Carrier phase between code states, 125 Mchip/s | 125 | 179.99 | 180 | 180.01 | deg | schematic |
-| Residual carrier, 500 Mchip/s |  | -68.257 | -60.098 | -56.663 | dBc | model, from schematic phasors |
-| Phase margin of the replica-bias loop | 500 | 66.762 | 72.877 | 79.942 | deg | schematic |
-| Phase margin of the replica-bias loop | 125 | 48.979 | 54.374 | 58.134 | deg | schematic |
-| Start-up, supply ramp to latch swing in band | 500 | 1.2839 | 1.3859 | 1.547 | us | schematic |
-| Start-up, supply ramp to latch swing in band | 125 | 1.5634 | 1.6046 | 1.6916 | us | schematic |
-| Race margin in the register | 500 | 119.49 |  | 159.14 | ps | extracted |
-| Dead time between master and slave read windows | 500 | 47.571 |  | 70.011 | ps | schematic |
-| Dead time between master and slave read windows | 125 | 129.22 |  | 214.8 | ps | schematic |
-| Model Vmin against the transistors' Vmin |  | 0 |  | 0 | mV | model and extracted |
+| Parameter | Rate (Mchip/s) | Conditions | Min | Typ | Max | Unit | Netlist |
+|---|---|---|---|---|---|---|---|
+| Chip errors after reset, 128 chips | 500 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 0 (ff_cold, ss_cold, ss_hot, tt) | 0 | 0 (ff_cold, ss_cold, ss_hot, tt) | chips | extracted |
+| Chip errors after reset, 128 chips | 125 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 0 (ff_cold, ss_cold, ss_hot, tt) | 0 | 0 (ff_cold, ss_cold, ss_hot, tt) | chips | extracted |
+| RF chip errors, 128 chips | 500 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 0 (ff_cold, ss_cold, ss_hot, tt) | 0 | 0 (ff_cold, ss_cold, ss_hot, tt) | chips | extracted |
+| RF chip errors, 128 chips | 125 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 0 (ff_cold, ss_cold, ss_hot, tt) | 0 | 0 (ff_cold, ss_cold, ss_hot, tt) | chips | extracted |
+| Buffer transitions crossing zero more than once | 500 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 0 (ff_cold, ss_cold, ss_hot, tt) | 0 | 0 (ff_cold, ss_cold, ss_hot, tt) | transitions | extracted |
+| Buffer transitions crossing zero more than once | 125 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 0 (ff_cold, ss_cold, ss_hot, tt) | 0 | 0 (ff_cold, ss_cold, ss_hot, tt) | transitions | extracted |
+| Clock-edge spike or reversal at PNP-PNN | 500 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 1.847 (ss_hot) | 2.032 | 2.982 (ss_cold) | % of swing | extracted |
+| Clock-edge spike or reversal at PNP-PNN | 125 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 1.406 (ss_hot) | 1.573 | 2.513 (ss_cold) | % of swing | extracted |
+| Buffer swing, differential peak-to-peak | 500 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 870.7 (ss_cold) | 985.7 | 1117 (ff_cold) | mV | extracted |
+| Buffer swing, differential peak-to-peak | 125 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 909.7 (ss_hot) | 1051 | 1222 (ff_cold) | mV | extracted |
+| Buffer edge, 10 to 90% | 500 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 172.7 (ff_cold) | 221.5 | 295.4 (ss_hot) | ps | extracted |
+| Buffer edge, 10 to 90% | 125 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 662.6 (ff_cold) | 862.9 | 1128 (ss_hot) | ps | extracted |
+| RF output, weakest chip, differential peak | 500 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 164.6 (ss_hot) | 168.6 | 169.7 (ss_cold) | mV | extracted |
+| RF output, weakest chip, differential peak | 125 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 164.6 (ss_hot) | 168.7 | 169.6 (ss_cold) | mV | extracted |
+| RF output power into 100 ohm, median chip | 500 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | -8.674 (ss_hot) | -8.46 | -8.41 (ss_cold) | dBm | extracted |
+| RF output power into 100 ohm, median chip | 125 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | -8.675 (ss_hot) | -8.462 | -8.417 (ss_cold) | dBm | extracted |
+| Power | 500 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 21.12 (ss_hot) | 28.27 | 38.35 (ff_cold) | mW | extracted |
+| Power | 125 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 10.67 (ss_hot) | 13.33 | 16.91 (ff_cold) | mW | extracted |
+| Drawn latches' swing against 0.2*VDD, worst | 500 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 4.383 (ss_cold) | 5.562 | 8.368 (ss_hot) | % | extracted |
+| Drawn latches' swing against 0.2*VDD, worst | 125 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 3.643 (tt) | 3.643 | 4.202 (ff_cold) | % | extracted |
+| Least latch tail Vds | 500 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 0.1571 (ss_cold) | 0.1974 | 0.2213 (ff_cold) | V | extracted |
+| Least latch tail Vds | 125 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 0.1718 (ss_cold) | 0.2151 | 0.2422 (ff_cold) | V | extracted |
+| Chip errors in 64 chips, mismatch samples | 500 | ss_cold, ss_hot, 24 mismatch samples in all | 0 (ss_cold, ss_hot) |  | 0 (ss_cold, ss_hot) | chips | extracted |
+| Carrier phase between code states | 125 | ff_cold, ss_cold, ss_hot, tt, 48 mismatch samples in all | 180 (ss_hot) | 180 | 180 (tt) | deg | schematic |
+| Carrier phase between code states |  | ff_cold, ss_cold, ss_hot, tt, 48 mismatch samples in all | 180 (ss_hot) | 180 | 180 (ss_cold, ss_hot, tt) | deg | schematic |
+| Code feedthrough onto the carrier | 125 | ff_cold, ss_cold, ss_hot, tt, 48 mismatch samples in all | 0.001229 (ss_cold) | 0.009544 | 0.01888 (ss_hot) | % | schematic |
+| Code feedthrough onto the carrier |  | ff_cold, ss_cold, ss_hot, tt, 48 mismatch samples in all | 0.00483 (ss_cold) | 0.01245 | 0.05452 (ss_hot) | % | schematic |
+| Residual carrier | 125 | ff_cold, ss_cold, ss_hot, tt, 48 mismatch samples in all | -61.7 (ss_hot) | -60.16 | -58.13 (ss_hot) | dBc | model, from schematic phasors |
+| Residual carrier |  | ff_cold, ss_cold, ss_hot, tt, 48 mismatch samples in all | -62.83 (ss_hot) | -60.09 | -57.81 (ss_hot) | dBc | model, from schematic phasors |
+| Phase margin of the replica-bias loop | 500 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 85.13 (ff_cold) | 89.09 | 92.9 (ss_cold) | deg | schematic, register extracted |
+| Phase margin of the replica-bias loop | 125 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 66.13 (ff_cold) | 69.64 | 73.78 (ss_cold) | deg | schematic, register extracted |
+| Replica swing against 0.2*VDD | 500 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 0.03365 (tt) | 0.03365 | 0.1535 (ss_hot) | % | schematic, register extracted |
+| Replica swing against 0.2*VDD | 125 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 0.0573 (tt) | 0.0573 | 0.1864 (ss_hot) | % | schematic, register extracted |
+| Start-up, supply ramp to latch swing in band | 500 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 1.139 (ff_cold) | 1.239 | 1.474 (ss_cold) | us | schematic, latches extracted |
+| Start-up, supply ramp to latch swing in band | 125 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 1.159 (ff_cold) | 1.228 | 1.62 (ss_cold) | us | schematic, latches extracted |
+| Latch swing settling after a RATE change under RST |  | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 0.0994 (ff_cold) | 0.1769 | 0.417 (ss_hot) | us | schematic, latches extracted |
+| Race margin in the register | 500 | ff_cold, ss_cold, each at its own supply and temperature | 116 (ff_cold) |  | 157.6 (ss_cold) | ps | extracted |
+| Race margin in the register | 125 | ff_cold, ss_cold, each at its own supply and temperature | 291.8 (ff_cold) |  | 418.1 (ss_cold) | ps | extracted |
+| Dead time between master and slave read windows | 500 | ff_cold, ss_cold, 24 mismatch samples in all | 44.08 (ff_cold) |  | 72.25 (ss_cold) | ps | latches extracted |
+| Dead time between master and slave read windows | 125 | ff_cold, ss_cold, 24 mismatch samples in all | 129.5 (ff_cold) |  | 235.6 (ss_cold) | ps | latches extracted |
+| Stages off the start state after reset | 500 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 0 (ff_cold, ss_cold, ss_hot, tt) | 0 | 0 (ff_cold, ss_cold, ss_hot, tt) | stages | extracted |
+| Stages off the start state after reset | 125 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 0 (ff_cold, ss_cold, ss_hot, tt) | 0 | 0 (ff_cold, ss_cold, ss_hot, tt) | stages | extracted |
+| Free-running steps off the code after reset | 500 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 0 (ff_cold, ss_cold, ss_hot, tt) | 0 | 0 (ff_cold, ss_cold, ss_hot, tt) | steps | extracted |
+| Free-running steps off the code after reset | 125 | ff_cold, ss_cold, ss_hot, tt, each at its own supply and temperature | 0 (ff_cold, ss_cold, ss_hot, tt) | 0 | 0 (ff_cold, ss_cold, ss_hot, tt) | steps | extracted |
+| Retiming latch's flip point against the CK edge | 500 | ff_cold, ss_cold, each at its own supply and temperature | -208.9 (ss_cold) |  | -114.2 (ff_cold) | ps | extracted |
+| Retiming latch's flip point against the CK edge | 125 | ff_cold, ss_cold, each at its own supply and temperature | -657.6 (ss_cold) |  | -381.6 (ff_cold) | ps | extracted |
+| Model Vmin against the transistors' Vmin |  | ss_cold, ss_hot, each at its own supply and temperature | 7.518 (ss_cold) |  | 69.92 (ss_hot) | mV | model and extracted |
 <!-- end of electrical table -->
 
 ## Reset and rate change
