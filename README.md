@@ -23,68 +23,75 @@ LOP/LON (50 ohm) ─► MIM ─────────────────�
 
 ## Results
 
-Figures from the CI run of 2026-12-20 on commit 2d38487 ("Datasheet: minimum supply and the main
-curves"), `make test` on a clean clone with an empty HOME: `signoff run` on signoff/maize_lfsr.toml
-and on signoff/maize.toml, both SIGNOFF PASS. The chip, race and
-reset benches run the drawn register from its capacitance extraction (extracted) with the other blocks
-as schematics; the loop, start-up, skew and
-phase benches have no register in them (schematic). Each chip run is 128 chips with the corner's own
-supply and a maximum time step of 40 ps. One bench at one corner gives the same figures with
-`signoff sim signoff/maize.toml chip --corner CORNER --at chip_rate=RATE --at chips=128 --at vdd=VDD
---at temp=TEMP --samples 0 -j 1`.
+Figures from the CI run of 2026-12-21 on commit d4e0dd2, `make test` on a clean clone with an empty
+HOME: `signoff run` on signoff/maize_lfsr.toml (SIGNOFF PASS) and on signoff/maize.toml (SIGNOFF OPEN,
+on the two rows below that stay unmet after three recorded attempts each). The chip, race, reset and
+loop benches run the drawn register from its capacitance extraction, and the skew, start-up, rate and
+model benches run the drawn latch from its own; every other block is a schematic. Each chip run is
+128 chips with the corner's own supply and a maximum time step of 40 ps. One bench at one corner gives
+the same figures with `signoff sim signoff/maize.toml chip --corner CORNER --at chip_rate=RATE --at
+chips=128 --at vdd=VDD --at temp=TEMP --samples 0 -j 1`.
 
 | Row (netlist) | Limit | tt 500 | tt 125 | ss_cold 500 | ss_cold 125 | ss_hot 500 | ss_hot 125 | ff_cold 500 | ff_cold 125 |
 |---|---|---|---|---|---|---|---|---|---|
 | chip_errors (extracted, chips in 128) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | rf_chip_errors, main_tt and main_corners (extracted) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | single_crossing (extracted, transitions) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| spike (extracted, % of swing) | 5 | 2.23 | 1.65 | 3.09 | 2.83 | 1.87 | 1.56 | 2.20 | 1.73 |
-| buffer_swing (extracted, mVppd; row at ss 500) | 450 min | 975 | 1058 | 860 | 946 | 871 | 910 | 1104 | 1224 |
-| power (extracted, mW; rows at tt) | 32 / 17 | 31.42 | 14.33 | 23.96 | 11.63 | 23.28 | 11.35 | 42.94 | 18.45 |
-| loop_stability (schematic, phase margin, deg) | 45 min | 72.9 | 54.4 | 70.2 | 52.7 | 79.9 | 58.1 | 66.8 | 49.0 |
-| startup (schematic, us to the 5% band, latches and replica) | 5 max | 1.39 | 1.60 | 1.41 | 1.69 | 1.55 | 1.69 | 1.28 | 1.56 |
-| reset_start (extracted, own row, stages off) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| spike (extracted, % of swing) | 5 | 2.03 | 1.57 | 2.98 | 2.51 | 1.85 | 1.41 | 2.26 | 1.82 |
+| buffer_swing (extracted, mVppd; row at ss 500) | 450 min | 986 | 1051 | 871 | 944 | 876 | 910 | 1117 | 1222 |
+| power (extracted, mW; rows at tt) | 32 / 17 | 28.27 | 13.33 | 21.29 | 10.73 | 21.12 | 10.67 | 38.35 | 16.91 |
+| rf_level (extracted, own row, weakest chip, mV peak differential) | 140 min | 168.6 | 168.7 | 169.7 | 169.6 | 164.6 | 164.6 | 168.3 | 168.5 |
+| latch_swing (extracted, own row at ss_cold and ff_cold, worst %) | 2 max | 5.56 | 3.64 | 4.38 | 3.91 | 8.37 | 3.85 | 4.57 | 4.20 |
+| tail_vds (extracted, own row at ss_cold, least of 22 tails, V) | 0.15 min | 0.197 | 0.215 | 0.157 | 0.172 | 0.174 | 0.191 | 0.221 | 0.242 |
+| loop_stability (schematic, register extracted, deg) | 45 min | 89.1 | 69.6 | 92.9 | 73.8 | 87.3 | 71.4 | 85.1 | 66.1 |
+| replica_error (own row, %) | 1 max | 0.03 | 0.06 | 0.11 | 0.10 | 0.15 | 0.19 | 0.08 | 0.06 |
+| startup (drawn latches, us to the 5% band) | 5 max | 1.24 | 1.23 | 1.47 | 1.62 | 1.39 | 1.31 | 1.14 | 1.16 |
+| reset_start and reset_step (extracted, own rows) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 In the same run:
 
-- carrier_phase (schematic): 179.98 to 180.04 deg over twelve mismatch samples at each of the four
-  corners (limit 175 to 185); carrier_phase_125 (own row): 179.99 to 180.01 deg. Code feedthrough onto
-  the carrier at most 0.10%.
-- mismatch_64 (extracted): twelve fixed-seed samples at ss_cold and twelve at ss_hot, 500 Mchip/s, 64
-  chips: 0 chip errors and 0 RF chip errors in all 24; spike at most 3.49% (ss_cold), swing 787 to 956
-  mVppd.
-- race_margin (extracted, own row, at least 50 ps): 159.1 ps at ss_cold and 119.5 ps at ff_cold,
-  500 Mchip/s; the largest read-side dip is 70.9% of a held level (stage 3's master). The drawn register
-  alone (register_race_margin in signoff/maize_lfsr.toml) gives 121.5 to 171.2 ps at tt, ss_cold and
-  ff_cold.
-- skew_dead_time (schematic, own row, at least 10 ps, twelve samples): ss_cold 55.6 to 70.0 ps at 500
-  and 164.9 to 214.8 ps at 125 Mchip/s; ff_cold 47.6 to 54.5 ps and 129.2 to 156.3 ps.
-- reset_sweep (extracted, own row): 0 stages off at all eight release phases, ss_cold and ff_cold,
-  both rates. loop_sign (own row): the loop gain's phase at 10 Hz is within 0.002 deg of 0 everywhere.
-- spike_ff_hot_low and chip_errors_ff_hot_low (extracted, own rows at ff, 85 C, 1.62 V): 2.45% and 0.
+- carrier_phase (schematic): 179.99 to 180.01 deg over twelve mismatch samples at each of the
+  four corners, at both rates (limit 175 to 185). Code feedthrough onto the carrier at most 0.055%.
+- mismatch_64 (extracted): twelve fixed-seed samples at ss_cold and twelve at ss_hot, 500 Mchip/s,
+  64 chips: 0 chip errors in all 24.
+- power_500 and power_125 at tt: 28.27 and 13.33 mW, 3.73 and 3.67 mW under the limits. rstin draws
+  0.41 mA at tt and 500 Mchip/s (reset bench), against 1.97 mA before it ran at a fifth of the tail.
+- model_vmin (model against the extracted register, at most 40 mV): the model's Vmin is 1.278 V at
+  ss_cold and 1.165 V at ss_hot; the chip bench (500 Mchip/s, 64 chips, nominal sample) works at 1.29
+  and 1.24 V and fails at 1.28 and 1.23 V. The difference is 7.5 mV at ss_cold and 69.9 mV at ss_hot,
+  so the row stays unmet at ss_hot after three recorded attempts (signoff/pending, the chip-error
+  model document). model_swing (own row): 326.6 mV (ss_hot) to 385.3 mV (ff_cold) against 280.
+- latch_swing (own row, at most 2%, ss_cold and ff_cold): 3.91 to 4.57%. The read phase sits 0.7 to
+  2.1% under 0.2*VDD on average and the hold phase 2.7 to 3.8% over it. It stays unmet after three
+  recorded attempts (signoff/pending). At ss_hot and 500 Mchip/s one latch reaches 8.4%, outside the
+  row's corners.
+- race_margin (extracted, own row, at least 50 ps): 157.6 ps at ss_cold and 116.0 ps at ff_cold at
+  500 Mchip/s, 418.1 and 291.8 ps at 125 Mchip/s. The register alone (register_race_margin in
+  signoff/maize_lfsr.toml) gives 117.1 to 164.3 ps at tt, ss_cold and ff_cold.
+- skew_dead_time (drawn latch, own row, at least 10 ps, twelve samples): 44.1 to 72.3 ps at
+  500 Mchip/s and 129.5 to 235.6 ps at 125 Mchip/s, least at ff_cold.
+- reset_sweep and reset_sweep_step (own rows): 0 at all eight release phases, ss_cold and ff_cold,
+  both rates. reset_flip and reset_flip_step (own rows): the release bisected to the retiming latch's
+  flip point, 208.9 ps (ss_cold) and 114.2 ps (ff_cold) before the CK edge at 500 Mchip/s and 657.6
+  and 381.6 ps at 125, gives 0 start and 0 step errors from both sides.
+- rate_settle (own row, at most 5.12 us): 0.10 (ff_cold) to 0.42 us (ss_hot) after a RATE change
+  under RST. loop_sign (own row): within 0.03 deg of 0 everywhere.
+- spike_ff_hot_low and chip_errors_ff_hot_low (extracted, own rows at ff, 85 C, 1.62 V): 2.36% and 0.
 - low_supply_125 (stretch, extracted): 0 chip errors at 1.5 V, 125 Mchip/s, at ss_cold and ss_hot.
-- model_vmin (model against the extracted register, at most 40 mV): the model's Vmin is 1.285 V at
-  ss_cold and 1.215 V at ss_hot; the chip bench (500 Mchip/s, 64 chips) works at 1.29 and 1.22 V and
-  fails at 1.28 and 1.21 V, so the difference is 0 mV at both. The model's margins jump from a stuck
-  latch's -500 mV to +230 mV or more within one 10 mV step, so the two Vmins land in the same step.
-  Block figures at 1.62 V: read-pair offset sigma 9.9 and 9.8 mV, latch swing 309.5 and 306.8 mV,
-  least margin 305.5 and 291.3 mV, clock jitter 0.73 and 0.76 ps rms (an estimate from .noise).
-- model_swing (own row, at least 280 mV, the model's flip-flop block run): 306.8 mV (ss_hot) to
-  371.0 mV (ff_cold).
-- residual_carrier (stretch, model from schematic phasors, at most -30 dBc): -68.3 to -56.7 dBc over
-  twelve mismatch samples at each of the four corners; -60.2 dBc is the balanced modulator's floor,
-  since the code has one more 1 than 0s.
+- residual_carrier and residual_carrier_125 (stretch, model from schematic phasors, at most -30 dBc):
+  -62.8 to -57.8 dBc at 500 Mchip/s and -61.7 to -58.1 dBc at 125 Mchip/s, twelve samples at each of
+  the four corners.
 - logic_bench and logic_reset (Icarus): 0 failures and 0 unknown outputs. flow_violations, flow_setup
   and flow_hold (OpenROAD on sky130hd, slow and fast corners, 5% derate): 0 violations, worst setup
   slack 13.02 ns and worst hold slack 0.185 ns at a 20 ns control clock.
-- The planted faults: lvtn off the read and hold island is caught by LVS; the OTA's inputs swapped is
-  caught by loop_stability; a swing-reference divider unit drawn 48 um in place of 84 um is caught by
-  model_swing, which shows the model's swing falling to 63 to 225 mV (ss_cold 182 mV against 310 mV);
-  the clock-stable count not cleared in maize_ctrl is caught by logic_bench (40413 failures).
+- The planted faults: lvtn off the read and hold island is caught by LVS; the OTA's inputs swapped
+  latch the loop at a rail and are caught by startup (the swing never reaches its band, 5.25 us at
+  every corner and rate); a swing-reference divider unit drawn 48 um in place of 84 um is caught by
+  model_swing (67 mV at ss_hot against 327 mV); the clock-stable count not cleared in maize_ctrl is
+  caught by logic_bench.
 
-The whole list of rows is printed by `make test`. The crossed corners are in doc/corners.md, and one
-of them (start-up at ff with high R and C, 125 Mchip/s) stands in signoff/pending as unmet, with three
-recorded attempts.
+The whole list of rows is printed by `make test`. The crossed corners are in doc/corners.md; the
+start-up case at ff with high R and C that stood unmet now settles in 1.23 us.
 
 ## Status
 
@@ -135,7 +142,12 @@ larger threshold shift, which would cost power or the tail's last headroom at ss
 layout/maize_lfsr.py draws the register with klayout.db: one latch cell placed nineteen times, stage
 3's master with its reset pair, and the XOR, in two folded rows of 26 um latches with the clock spine
 on met4 in the channel between them, fed at the middle. Read, hold and clock pairs are common-centroid
-(ABBA) with end dummies, and matched resistors are equal stripes side by side. The VSS and VDD straps
+(ABBA) with end dummies on VSS strips of their own, and matched resistors are equal stripes side by
+side. Every device is drawn finger for finger as its schematic, which writes one line a drawn finger,
+because LVS merges parallel devices and cannot see a changed finger (every tail is ten fingers of
+W = 5 um, as the replica's). The read pair's island ends on QN and the hold pair's on QP, so both
+outputs carry the same diffusion. The script also writes the latch alone, with its ports labelled, to
+build/gds/maize_latch.gds. The VSS and VDD straps
 are met4, fed at the middle of each row, so the ground drop from the port to any tail stays under
 1.2 mV by hand estimate (1.12 mV at 1.98 V); `make rails` simulates those resistances at ss_cold. The block is 302 by 130 um.
 
@@ -237,16 +249,19 @@ table from the last sign-off record. `signoff sim signoff/maize.toml model --cor
 model bench at one corner (about 8 min), and `signoff sim signoff/maize.toml model_blocks --corner
 ss_cold` its block runs alone (under a minute); the chip-error model document describes both.
 
-Run times, on this project's 8-core machine, from the CI run of 2026-12-20 on commit ac7e9ea, which
-gave the same figures as the run on 2d38487 above (the last run, on ed9ce14, gave them again in
-49.0 min). The whole CI (.ci/run on a clean clone, empty HOME) took 50.3 min of wall time, against the specification's aim of 30 minutes. The 35 chip runs took
-159 CPU-min. A 500 Mchip/s chip run of 128 chips took 222 to 264 s; a 125 Mchip/s run took 704 to
-918 s, and the longest run was the stretch row's at ss_cold and 1.5 V, 1066 s. The model bench took
-11.0 min at ss_cold and 9.3 min at ss_hot (five chip runs of 64 chips in three rounds each). Until
-these runs every chip run simulated its transient twice (design failure note "Chip bench simulated
-twice"), so the times recorded before them are about double. The 2.45 GHz carrier sets the time step,
-so a 125 Mchip/s record costs four times a 500 Mchip/s one, and the extracted register costs about 2.15
-times its schematic (492 MOSFETs against about 220 device instances). Every transient deck runs KLU and saves only the nodes its figures read.
+Run times, on this project's 8-core machine, from the CI run of 2026-12-21 on commit d4e0dd2 (an
+earlier run on f84653e, which failed on the planted OTA fault's row before the fault moved to the
+start-up bench, gave the same values.csv to the last digit). The whole CI (.ci/run on a clean
+clone, empty HOME) took 49.4 min of wall time, against the specification's aim of 30 minutes:
+signoff/maize_lfsr.toml about 1.5 min (DRC, LVS, extraction, the register bench at three corners and
+its fault) and signoff/maize.toml 47.7 min (spec 43.2 min, faults 4.5 min), after 36 s of pytest.
+A 500 Mchip/s chip run of 128 chips took 2.2 to 2.9 min and a 125 Mchip/s run 7.9 to 10.6 min; the longest
+run was the stretch row's at ss_cold, 125 Mchip/s and 1.5 V, 673 s, and among the binding rows the
+ss_cold 125 Mchip/s run, 633 s. The model bench took 7.7 min at ss_cold and 8.4 min at ss_hot (nine
+flip-flop runs, then five or six chip runs of 64 chips), each reset run at the flip point 3.3 to
+3.9 min, and each rate run 3.7 to 4.4 min. The 2.45 GHz
+carrier sets the time step, so a 125 Mchip/s record costs four times a 500 Mchip/s one. Every transient
+deck runs KLU and saves only the nodes its figures read.
 
 ## Repository
 

@@ -5,7 +5,7 @@ biphase modulation, at 500 or 125 Mchip/s, from one 1.62 to 1.98 V supply over -
 Ten current-mode-logic flip-flops of skewed-threshold latches run the code, a CML buffer drives the
 upper pairs of a Gilbert cell, and the Gilbert cell's lower pair takes the carrier. A replica-bias
 loop holds every latch's swing at 0.2*VDD, and the rate pin switches every logic load by four, so the
-logic tails follow the rate while the modulator's 4.0 mA stays fixed. A small CMOS sequencer,
+logic tails follow the rate while the modulator's 3.61 mA (tt) stays fixed. A small CMOS sequencer,
 maize_ctrl, drives the reset and rate pins from a control clock.
 
 Every figure below names its run and its netlist. "Extracted" means the drawn register from its
@@ -59,9 +59,10 @@ Corners of the sign-off: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C)
 
 ## Electrical characteristics
 
-Least, typical and greatest value of each row over the corners and the mismatch samples where the row
-has them, a line for each chip rate at which it runs. Typical is the median at tt, blank where the row
-does not run at tt.
+Least, typical and greatest value of each figure over every run of the sign-off record that it comes
+from, a line for each chip rate, with the corners at which the least and the greatest fall. Typical is
+the median at tt, blank where the figure is not run at tt. A blank rate is the bench's own 500 Mchip/s,
+except for the rate-change line, which switches between both rates.
 
 <!-- electrical table: written by `make datasheet` (maize/datasheet.py) -->
 From the CI run of 2026-12-20 on commit f84653e (`signoff run signoff/maize.toml` in `make test`, clean clone, empty HOME; the circuit and every bench are as on the later commit 9fa0cad, which changes only the planted fault's row).
@@ -141,6 +142,10 @@ cycles and runs the clock wait and hold again, with RATE unchanged. The chip clo
 clock_stable within 250 control cycles of a RATE change and raise it only once the chip clock runs at
 the new rate. A slower control clock makes every wait longer.
 
+After a RATE change the latches' swing settles back within 5% of 0.2*VDD in 0.42 us at worst (ss_hot,
+125 to 500 Mchip/s; rate bench, CI run on d4e0dd2), so RST must stay high at least that long after
+RATE moves; maize_ctrl's 5.12 us start-up wait covers it about twelve times over.
+
 maize_ctrl was run in Icarus through ngspice's d_cosim against the whole circuit at tt (schematic
 register, carrier off), from power-up to ready at 500 Mchip/s and then through a request to
 125 Mchip/s, with a model of the clock source following RATE (`make cosim`, 2026-12-20). The code at
@@ -149,25 +154,26 @@ RATE and ready kept the contract above.
 
 ## Minimum supply
 
-The register stops at 500 Mchip/s when the supply falls far enough that CK's high level and the latch
-tails' Vds run out. Stage 3's master goes first: as rstin's idle output shrinks, its reset pair takes
-enough of the master's current to hold it at 1, and the code stops. The model takes each latch's
-margin (its input at the instant it closes) from a flip-flop run of the real bias, clock input, reset
-input and latches at each supply, the read pairs' offset spread from 48 separately drawn latches, and
-the clock jitter as an estimate from .noise, and finds the supply where half of its mismatch draws fail
-a 64-chip run. The transistors' Vmin comes from chip-bench runs of 64 chips on the extracted register,
-bisected to 10 mV.
+The register stops at 500 Mchip/s when the supply falls far enough that the latch tails' Vds run out.
+clkin's level replica leaves saturation first, so CK's high level and every tail's Vds then fall
+faster than the supply. The replica loop raises VBN to hold the current until its OTA runs out of
+range, the reset pair's tail, with no clock device above it, draws more, and as rstin's idle output
+shrinks stage 3's master is held at 1 and the code stops. The model takes laws for these from
+flip-flop runs at nine supplies above the failure (from the corner's supply down by 0.2 V), carries
+them down in supply, and finds where half of its mismatch draws fail a 64-chip run; the chip-error
+model document gives the laws. The transistors' Vmin comes from chip-bench runs of 64 chips on the
+extracted register, nominal sample, bisected to 10 mV.
 
-| Corner | Model Vmin | Transistors work / fail | Difference (limit 40 mV) | Offset sigma | Swing at 1.62 V | Jitter (estimate) |
-|---|---|---|---|---|---|---|
-| ss_cold | 1.285 V | 1.29 / 1.28 V | 0 mV | 9.9 mV | 310 mV | 0.73 ps rms |
-| ss_hot | 1.215 V | 1.22 / 1.21 V | 0 mV | 9.8 mV | 307 mV | 0.76 ps rms |
+| Corner | Model Vmin (1% / 50% / 99%) | Transistors work / fail | Difference (limit 40 mV) |
+|---|---|---|---|
+| ss_cold | 1.281 / 1.278 / 1.275 V | 1.29 / 1.28 V | 7.5 mV |
+| ss_hot | 1.167 / 1.165 / 1.164 V | 1.24 / 1.23 V | 69.9 mV, unmet |
 
-From the model bench in the CI run of 2026-12-20 on commit 2d38487.
-The margins jump from about -500 mV (a stuck latch) to +230 mV or more within one 10 mV step, against
-an offset sigma of 10 mV, so mismatch does not spread the Vmin and the two figures fall in the same
-step. The model covers 500 Mchip/s only; at 125 Mchip/s the transistors ran without error at 1.5 V at
-both slow corners (low_supply_125).
+From the model bench in the CI run of 2026-12-20 on commit d4e0dd2. At ss_hot the laws do not yet
+follow rstin's idle level near the fold, so the model's Vmin is 70 mV low there; the row stays unmet
+after three recorded attempts. A search over the twelve mismatch samples (make vmin_samples) has not
+been run. The model covers 500 Mchip/s only; at 125 Mchip/s the transistors ran without error at
+1.5 V at both slow corners (low_supply_125).
 
 ## Curves
 
@@ -176,11 +182,14 @@ Vmin from the extracted register marked; the model bench's records from the same
 
 ![chip-error probability](datasheet_probability.png)
 
-The 1023-chip spectrum at both rates (model, rectangular chips). The envelope has its nulls at the
-carrier plus and minus the chip rate, and the lines are spaced by the chip rate over 1023 (489 kHz at
-500 Mchip/s, 122 kHz at 125 Mchip/s). The carrier line of a balanced modulator is -60.2 dBc, since
-the code has one more 1 than 0s; the transistors' imbalance keeps it between -68.3 and -56.7 dBc over
-the four corners and twelve mismatch samples (carrier bench, schematic phasors, same CI run).
+The 1023-chip spectrum at both rates (model). The envelope has its nulls at the carrier plus and
+minus the chip rate, and the lines are spaced by the chip rate over 1023 (489 kHz at 500 Mchip/s,
+122 kHz at 125 Mchip/s). The carrier line of a balanced modulator is -60.2 dBc, since the code has one
+more 1 than 0s. The plot takes the worst residual carrier that the carrier bench measured at each rate
+over the four corners and twelve mismatch samples (-57.8 dBc at 500 and -58.1 dBc at 125 Mchip/s,
+schematic phasors), and chips with linear edges as slow as the slowest buffer edge of the chip runs
+(295 ps from 10 to 90% at 500 and 1128 ps at 125 Mchip/s, both at ss_hot, extracted register), all
+from the CI run on f84653e, whose circuit is today's (`python3 -m maize.datasheet spectrum`).
 
 ![spectrum](datasheet_spectrum.png)
 
@@ -199,6 +208,8 @@ Power against supply at tt (extracted register, the same runs):
 
 ![maize_lfsr](maize_lfsr_layout.png)
 
-The register is drawn with klayout.db in two folded rows of latches, 302 by 130 um, with the clock
-spine on met4 between the rows, fed at the middle. Read, hold and clock pairs are common-centroid with
-end dummies. The other blocks are not drawn yet.
+The register is drawn with klayout.db in two folded rows of latches, 302 by 130 um (39,292 um2), with
+the clock spine on met4 between the rows, fed at the middle. Read, hold and clock pairs are
+common-centroid with end dummies on VSS strips of their own, every device is drawn finger for finger
+as its schematic, and both outputs of every latch carry the same diffusion. The latch is also written
+alone for the benches that run single latches. The other blocks are not drawn yet.
