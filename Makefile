@@ -96,7 +96,7 @@ datasheet: layout
 	$(PYTHON) -m maize.datasheet probability doc/datasheet_probability.png $(DATASHEET_MODEL)/ss_cold \
 		$(DATASHEET_MODEL)/ss_hot
 	$(PYTHON) -m maize.datasheet spectrum $(RECORD) doc/datasheet_spectrum.png
-	$(PYTHON) -m maize.datasheet table $(RECORD) doc/datasheet.md --run "$(RECORD_RUN)"
+	$(PYTHON) -m maize.datasheet table $(RECORD) doc/datasheet.md --run '$(RECORD_RUN)'
 
 # transistors' Vmin of the twelve fixed-seed mismatch samples at ss_cold, each searched from the
 # nominal sample's, against the model's 1% to 99% range; about 40 minutes on four workers, outside CI

@@ -65,7 +65,7 @@ the median at tt, blank where the figure is not run at tt. A blank rate is the b
 except for the rate-change line, which switches between both rates.
 
 <!-- electrical table: written by `make datasheet` (maize/datasheet.py) -->
-From the CI run of 2026-12-20 on commit f84653e (`signoff run signoff/maize.toml` in `make test`, clean clone, empty HOME; the circuit and every bench are as on the later commit 9fa0cad, which changes only the planted fault's row).
+From the CI run of 2026-12-21 on commit d4e0dd2 (`signoff run signoff/maize.toml` in `make test`, clean clone, empty HOME).
 
 | Parameter | Rate (Mchip/s) | Conditions | Min | Typ | Max | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -143,7 +143,7 @@ clock_stable within 250 control cycles of a RATE change and raise it only once t
 the new rate. A slower control clock makes every wait longer.
 
 After a RATE change the latches' swing settles back within 5% of 0.2*VDD in 0.42 us at worst (ss_hot,
-125 to 500 Mchip/s; rate bench, CI run on d4e0dd2), so RST must stay high at least that long after
+125 to 500 Mchip/s; rate bench, CI run of 2026-12-21 on d4e0dd2), so RST must stay high at least that long after
 RATE moves; maize_ctrl's 5.12 us start-up wait covers it about twelve times over.
 
 maize_ctrl was run in Icarus through ngspice's d_cosim against the whole circuit at tt (schematic
@@ -169,7 +169,7 @@ extracted register, nominal sample, bisected to 10 mV.
 | ss_cold | 1.281 / 1.278 / 1.275 V | 1.29 / 1.28 V | 7.5 mV |
 | ss_hot | 1.167 / 1.165 / 1.164 V | 1.24 / 1.23 V | 69.9 mV, unmet |
 
-From the model bench in the CI run of 2026-12-20 on commit d4e0dd2. At ss_hot the laws do not yet
+From the model bench in the CI run of 2026-12-21 on commit d4e0dd2. At ss_hot the laws do not yet
 follow rstin's idle level near the fold, so the model's Vmin is 70 mV low there; the row stays unmet
 after three recorded attempts. A search over the twelve mismatch samples (make vmin_samples) has not
 been run. The model covers 500 Mchip/s only; at 125 Mchip/s the transistors ran without error at
@@ -178,7 +178,8 @@ been run. The model covers 500 Mchip/s only; at 125 Mchip/s the transistors ran 
 ## Curves
 
 Chip-error probability of a 64-chip run against supply, 500 Mchip/s (model, with the transistors'
-Vmin from the extracted register marked; the model bench's records from the same CI run):
+Vmin from the extracted register marked; records from the model bench runs of `make datasheet` on
+2026-12-21, which gave the CI run's figures to the last digit):
 
 ![chip-error probability](datasheet_probability.png)
 
@@ -189,12 +190,12 @@ more 1 than 0s. The plot takes the worst residual carrier that the carrier bench
 over the four corners and twelve mismatch samples (-57.8 dBc at 500 and -58.1 dBc at 125 Mchip/s,
 schematic phasors), and chips with linear edges as slow as the slowest buffer edge of the chip runs
 (295 ps from 10 to 90% at 500 and 1128 ps at 125 Mchip/s, both at ss_hot, extracted register), all
-from the CI run on f84653e, whose circuit is today's (`python3 -m maize.datasheet spectrum`).
+from the CI run on d4e0dd2 (`python3 -m maize.datasheet spectrum`, run by `make datasheet`).
 
 ![spectrum](datasheet_spectrum.png)
 
 Buffer output (PNP-PNN) and RF output (RFP-RFN) at tt, 1.8 V (extracted register, chip bench of 32
-chips, `make datasheet`):
+chips, `make datasheet` on 2026-12-21):
 
 ![500 Mchip/s](datasheet_wave_500.png)
 

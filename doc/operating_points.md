@@ -5,8 +5,8 @@ on), with the drawn register simulated from its capacitance extraction and the o
 schematics, at ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C) and both rates. They are taken
 from a transient, not from an operating point, because a failed operating point turns silently into a
 transient one in ngspice. maize/optable.py writes the table from the runs' `.meas` lines and the
-post's least tail Vds; do not edit it by hand. It was last written on 2026-12-20 from the CI run on
-commit f84653e (the same circuit as today's), and `make oppoints` writes it again from runs of its own.
+post's least tail Vds; do not edit it by hand. It was last written on 2026-12-21 from the CI run on
+commit d4e0dd2, and `make oppoints` writes it again from runs of its own.
 
 The latch stack needs the tail at about 0.15 V or more (Vdsat near 0.12 V at 5 uA/um), and CK high
 between about 0.95 V and 1.39 V at ss_cold. The least latch tail Vds is taken over the whole coded
