@@ -478,8 +478,10 @@ are in the README.
        the reset pair's leak), with the offset and jitter Monte Carlo on top; its Vmin moves with the
        offset sigma. Three attempts are recorded (model_vmin-1 to -3): the third gives 7.5 mV at
        ss_cold and 69.9 mV at ss_hot, so the row stays unmet at ss_hot with that figure. The search
-       runs the nominal sample, as the model document says; make vmin_samples searches the twelve
-       mismatch samples (not run yet).
+       runs the nominal sample, as the model document says. make vmin_samples searched the twelve
+       mismatch samples at ss_cold once: 1.275 to 1.315 V (median 1.285 V) against the model's 1% to
+       99% range of 1.275 to 1.280 V, so the model's spread is too narrow (the chip-error model
+       document).
      - model_vmin (pending at ss_hot with its best figure); pytest (Vmin against a tenfold sigma).
    * - E11
      - The datasheet's min, typical and max came from the locked rows only (power read 31.418 three

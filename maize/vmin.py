@@ -325,7 +325,9 @@ def sample_table(sample_logs, model_log):
     rows = []
     for log in sample_logs:
         figures = printed_log(log, ["vmin_transistor_v", "transistor_works_v", "transistor_fails_v"])
-        rows.append((Path(log).parent.name, figures))
+        found = re.search(r"sample_(\d+)$", Path(log).parent.name)
+        rows.append((int(found.group(1)) if found else Path(log).parent.name, figures))
+    rows.sort(key=lambda row: (isinstance(row[0], str), row[0]))
     if not rows:
         raise MeasurementError("no sample runs")
     found = np.array([figures["vmin_transistor_v"] for _, figures in rows])
@@ -353,6 +355,10 @@ def main(argv=None):
         if arguments.table:
             text, summary = sample_table(arguments.table[1:], arguments.table[0])
             print("# Vmin of the mismatch samples at ss_cold\n")
+            print("Written by `make vmin_samples` (python3 -m maize.vmin --table), which searches the chip "
+                  "bench's Vmin\nfor each fixed-seed mismatch sample at ss_cold, 500 Mchip/s and 64 chips, "
+                  "on the extracted\nregister, and sets the figures below against the model's 1% to 99% "
+                  "range. Do not edit it by hand.\n")
             print(text)
             blocks.print_figures(summary)
             return 0

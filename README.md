@@ -234,7 +234,9 @@ Longer runs are make targets outside CI: `make crossed` runs one short bench a b
 corners (doc/corners.md), `make rails` runs the chip bench with the register's rail resistance at
 ss_cold, and `make oppoints` rewrites the operating-point table in doc/operating_points.md from
 128-chip runs. `make vmin_samples` searches the transistors' Vmin of the twelve fixed-seed mismatch
-samples at ss_cold and compares them with the model's 1% to 99% range; it has not been run yet.
+samples at ss_cold and compares them with the model's 1% to 99% range (doc/vmin_samples.md). Its
+run of 2026-12-21 took 28 min: the samples work down to 1.275 to 1.315 V (median 1.285 V), against
+the model's 1.275 to 1.280 V.
 `make cosim` runs maize_ctrl in Icarus, through ngspice's d_cosim, against the whole circuit at tt
 with the schematic register and the carrier off. The controller takes the chip from power-up to ready
 at 500 Mchip/s and then, on request, to 125 Mchip/s, while a model of the clock source follows RATE as

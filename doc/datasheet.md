@@ -171,8 +171,9 @@ extracted register, nominal sample, bisected to 10 mV.
 
 From the model bench in the CI run of 2026-12-21 on commit d4e0dd2. At ss_hot the laws do not yet
 follow rstin's idle level near the fold, so the model's Vmin is 70 mV low there; the row stays unmet
-after three recorded attempts. A search over the twelve mismatch samples (make vmin_samples) has not
-been run. The model covers 500 Mchip/s only; at 125 Mchip/s the transistors ran without error at
+after three recorded attempts. The twelve fixed-seed mismatch samples at ss_cold work down to 1.275
+to 1.315 V (median 1.285 V; make vmin_samples on 2026-12-21, extracted register), a wider spread than
+the model's 1% to 99% range of 1.275 to 1.280 V. The model covers 500 Mchip/s only; at 125 Mchip/s the transistors ran without error at
 1.5 V at both slow corners (low_supply_125).
 
 ## Curves

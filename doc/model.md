@@ -142,6 +142,13 @@ the model predicts, not its median. `make vmin_samples` searches the twelve fixe
 samples at ss_cold in the same way, starting from the nominal sample's Vmin, and compares them with
 the model's 1% to 99% range. It takes about 40 minutes on four workers, so it is not part of CI.
 
+The twelve samples' Vmin spread from 1.275 to 1.315 V (median 1.285 V, the nominal sample's),
+while the model's 1% to 99% range is only 1.275 to 1.280 V, and 2 of the 12 fall inside it
+(`make vmin_samples`, 2026-12-21, the chip bench on the extracted register, the vmin samples
+document). The model's spread comes from the read pairs' offsets alone, against margins of about
+300 mV, whereas the fold is set by headroom, which mismatch in the level replica, the tails and the
+reset pair moves by tens of mV. The model's spread is therefore about seven times too narrow.
+
 ## Results
 
 From `signoff sim signoff/maize.toml model --corner CORNER --samples 0 -j 1`, 500 Mchip/s, 64 chips,
