@@ -247,7 +247,8 @@ register from Magic's capacitance extraction with the other blocks as schematics
        about 5% spread a sample.
      - costs margin
      - Four diode fingers at 50 uA each, drawn as separate instances, mirror 1:20 into 80 tail fingers
-       (4.0 mA). The modulator falls by 0.4 mA and the bias core rises by 0.15 mA.
+       (3.61 mA at tt in the currents bench, since the tail sits at a lower Vds than the diodes; E15).
+       The modulator falls by 0.4 mA and the bias core rises by 0.15 mA.
      - Carrier phase rows (12 samples a corner); power rows.
    * - D16
      - Wire estimates assumed a 15 um latch pitch, and several nets carried none.
