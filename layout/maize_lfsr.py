@@ -288,7 +288,7 @@ def resistor_implants(cell, x1, y1, x2, y2):
 def edge_tap(cell, x1, x2, y1, y2):
     """Vertical p-tap, contacted up its length."""
     box(cell, "tap", x1, y1, x2, y2)
-    box(cell, "psdm", x1 - 0.125, y1, x2 + 0.125, y2)
+    box(cell, "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)  # psd.5a: 0.125 round the tap
     x = (x1 + x2) / 2
     ys = [y1 + c for c in contacts(y2 - y1, 0.17, 0.34, 0.12)]
     for y in ys:

@@ -100,7 +100,7 @@ start-up case at ff with high R and C that stood unmet now settles in 1.23 us.
 | Schematic (spice/, one block a file) | every block as transistors |
 | Layout of maize_lfsr | drawn, 302 x 130 um, every device finger for finger as its schematic |
 | Layout of maize_latch | drawn once in the register's script, and written alone for its own extraction |
-| DRC (the kit's KLayout deck and Magic's full rules) | clean |
+| DRC (the kit's KLayout deck and Magic's full rules) | clean; neither deck has psd.5a (psdm 0.125 um round p-type diffusion and tap), which the script draws round every p-type diffusion and tap |
 | LVS (Magic and netgen) | match: the register 388 devices and 11 ports, the latch 29 devices and 11 ports |
 | Extraction | capacitance only, about 3.2 pF of wiring |
 | Extracted simulation | every chip, race, reset and loop bench runs the extracted register; the skew, start-up, rate and model benches run the extracted latch |
